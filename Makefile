@@ -1,0 +1,57 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK ?= sky130A
+export PDK
+
+CELLS := prim_guardring prim_ccpair prim_mirror
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+MAGIC := magic -dnull -noconsole -rcfile $(CURDIR)/magic/magicrc
+XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layouts check signoff test clean
+.DELETE_ON_ERROR:
+
+all: netlists layouts
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/gds/%.gds: magic/%.tcl magic/snerra.tcl magic/build.tcl magic/magicrc
+	@mkdir -p build/work/$* build/gds build/mag
+	cd build/work/$* && $(MAGIC) $(CURDIR)/magic/build.tcl $* $(CURDIR)/build > layout.log 2>&1 \
+		|| { cat layout.log; exit 1; }
+	@grep '^layout\|^drc:' build/work/$*/layout.log
+	@test -s $@
+
+check: all
+	tclsh tests/run.tcl
+
+signoff: all
+	@mkdir -p build/signoff-logs
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; \
+		signoff run $$config > build/signoff-logs/$$name.log 2>&1; rc=$$?; \
+		cat build/signoff-logs/$$name.log; \
+		last=$$(tail -n 1 build/signoff-logs/$$name.log); \
+		case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+		[ $$rc -eq 0 ] || status=1; \
+	done; exit $$status
+
+test: all
+	$(MAKE) check
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+# a small mirror of each type inside its own ring
+proc draw_group {device x0 ring_kind supply gate drain} {
+    set rows [list [list \
+        [list $device 2 1 $gate $supply $gate XD${gate}] \
+        [list $device 2 1 $gate $supply $drain XO${gate}]]]
+    set group [snerra::place_rows $rows $x0 0 {} 0 $ring_kind]
+    set terminals [dict get $group terminals]
+    snerra::label_terminals [dict remove $terminals $supply]
+
+    lassign [dict get $group bbox] bx0 by0 bx1 by1
+    set ring [snerra::guardring $ring_kind [list [expr {$bx0 - 1.0}] [expr {$by0 - 1.0}] \
+        [expr {$bx1 + 1.0}] [expr {$by1 + 1.0}]] 0.5 $supply]
+
+    # supply track out to the ring's right side
+    lassign [dict get $terminals $supply] x y layer
+    lassign [dict get $ring bbox] rx0 ry0 rx1 ry1
+    set xring [expr {$rx1 - 0.25}]
+    snerra::paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$xring + 0.2}] [expr {$y + 0.2}]
+    snerra::paint_box via1 [expr {$xring - 0.13}] [expr {$y - 0.13}] [expr {$xring + 0.13}] [expr {$y + 0.13}]
+    return [dict create bbox [dict get $ring bbox] \
+        terminals [dict merge $terminals [dict get $ring terminals]]]
+}
+
+proc draw_cell {} {
+    set nmos [draw_group nfet_01v8 0 p VSS GN DN]
+    set x1 [lindex [dict get $nmos bbox] 2]
+    set pmos [draw_group pfet_01v8 [expr {$x1 + 4.5}] n VDD GP DP]
+    lassign [dict get $nmos bbox] x0 y0
+    lassign [dict get $pmos bbox] - - x1 y1
+    return [dict create bbox [list $x0 $y0 $x1 [expr {max($y1, [lindex [dict get $nmos bbox] 3])}]] \
+        terminals [dict merge [dict get $nmos terminals] [dict get $pmos terminals]]]
+}
