@@ -38,7 +38,8 @@ proc snerra::check_kit {kit} {
 }
 
 proc snerra::check_number {argument value low high {unit um}} {
-    if {![string is double -strict $value]} {
+    # nan and inf pass string is double, so compare as well
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e12} {
         fail $argument "must be a number, got '$value'"
     }
     if {$value < $low} {
@@ -319,21 +320,23 @@ proc snerra::place_rows {rows x0 y0 body ring_width ring_kind} {
         if {$strapped} {
             paint_box metal3 [expr {$xs - $strap_width / 2.0}] [expr {[lindex $ylist 0] - 0.2}] \
                 [expr {$xs + $strap_width / 2.0}] [expr {[lindex $ylist end] + 0.2}]
-            dict set result $net [list [snap_um $xs] [snap_um [lindex $ylist end]] metal3]
+            dict set result $net [list [snap_um $xs] [snap_um [expr {[lindex $ylist end] + 0.17}]] metal3]
         } else {
             set yt [lindex $ylist 0]
             lassign [dict get $spans $yt] lo hi
-            dict set result $net [list [snap_um [expr {$hi + 0.2}]] [snap_um $yt] metal2]
+            dict set result $net [list [snap_um [expr {$hi + 0.17}]] [snap_um $yt] metal2]
         }
     }
 
     set xend [expr {[llength $straps] > 0 ? $xstrap + [llength $straps] * $strap_pitch : $xright}]
     set bbox [list $x0 $y0 [expr {$xend + $inner + 0.5}] [expr {$ybase - 0.4 + $inner}]]
+    set ring_box $bbox
     if {$ring_width > 0} {
-        draw_ring $ring_kind $bbox $ring_width $tap_x
+        set bbox [draw_ring $ring_kind $bbox $ring_width $tap_x]
     }
     snap $savesnap
-    return [dict create bbox [lmap v $bbox {snap_um $v}] terminals $result devices $placed]
+    return [dict create bbox [lmap v $bbox {snap_um $v}] ring_box $ring_box \
+        terminals $result devices $placed]
 }
 
 # Paints a closed tap ring whose outer edge is the given box.
@@ -344,8 +347,11 @@ proc snerra::draw_ring {kind bbox width {columns {}}} {
     set iy0 [expr {$y0 + $width}]
     set ix1 [expr {$x1 - $width}]
     set iy1 [expr {$y1 - $width}]
+    # the p+ implant reaches 0.125 beyond the tap, the n-well 0.2
+    set extent [list [expr {$x0 - 0.125}] [expr {$y0 - 0.125}] [expr {$x1 + 0.125}] [expr {$y1 + 0.125}]]
     if {$kind eq "n"} {
-        paint_box nwell [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
+        set extent [list [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]]
+        paint_box nwell {*}$extent
     }
     set sides [list [list $x0 $y0 $x1 $iy0] [list $x0 $iy1 $x1 $y1] \
                     [list $x0 $y0 $ix0 $y1] [list $ix1 $y0 $x1 $y1]]
@@ -369,6 +375,7 @@ proc snerra::draw_ring {kind bbox width {columns {}}} {
         lassign $side a b c d
         paint_box viali [expr {$a + 0.06}] [expr {$b + 0.06}] [expr {$c - 0.06}] [expr {$d - 0.06}]
     }
+    return $extent
 }
 
 proc snerra::options {argv defaults} {
@@ -409,10 +416,11 @@ proc snerra::label_terminals {terminals} {
 proc snerra::finish {layout body ring options} {
     set terminals [dict get $layout terminals]
     if {$ring ne "0"} {
-        lassign [dict get $layout bbox] x0 y0 x1 y1
-        dict set terminals $body [list [snap_um [expr {$x0 + $ring / 2.0}]] \
+        lassign [dict get $layout ring_box] x0 y0 x1 y1
+        dict set terminals $body [list [snap_um [expr {$x0 + 0.03}]] \
             [snap_um [expr {($y0 + $y1) / 2.0}]] metal1]
     }
+    set layout [dict remove $layout ring_box]
     label_terminals $terminals
     dict set layout terminals $terminals
     return $layout
@@ -432,7 +440,7 @@ proc snerra::guardring {kind box width net args} {
         check_number box $value -10000 10000
     }
     lassign $box x0 y0 x1 y1
-    if {$x1 - $x0 < 1.0 || $y1 - $y0 < 1.0} {
+    if {$x1 - $x0 < 1.0 - 1e-9 || $y1 - $y0 < 1.0 - 1e-9} {
         fail box "is [expr {$x1 - $x0}] by [expr {$y1 - $y0}] um, below the limit of 1 um on each side"
     }
     check_number width $width $snerra::ring_min $snerra::ring_max
@@ -442,12 +450,12 @@ proc snerra::guardring {kind box width net args} {
     snap internal
     set outer [list [expr {$x0 - $width}] [expr {$y0 - $width}] \
         [expr {$x1 + $width}] [expr {$y1 + $width}]]
-    draw_ring $kind $outer $width
-    set terminals [dict create $net [list [snap_um [expr {$x0 - $width / 2.0}]] \
+    set extent [draw_ring $kind $outer $width]
+    set terminals [dict create $net [list [snap_um [expr {$x0 - $width + 0.03}]] \
         [snap_um [expr {($y0 + $y1) / 2.0}]] metal1]]
     label_terminals $terminals
     snap $savesnap
-    return [dict create bbox [lmap v $outer {snap_um $v}] terminals $terminals]
+    return [dict create bbox [lmap v $extent {snap_um $v}] terminals $terminals]
 }
 
 # Common-centroid pair. Each letter of the pattern is one unit of
@@ -472,6 +480,9 @@ proc snerra::ccpair {device w l fingers pattern args} {
     }
     check_net -body $body
 
+    if {[string trim $pattern] eq ""} {
+        fail pattern "is empty, it must hold A and B, rows separated by /"
+    }
     set rows [split [string map {" " ""} $pattern] /]
     set columns [string length [lindex $rows 0]]
     set count [dict create A 0 B 0]

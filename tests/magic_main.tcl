@@ -1,0 +1,135 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+configure -outfile $env(SNERRA_RESULTS) -verbose {pass body error}
+fconfigure [outputChannel] -buffering line
+
+source [file join $root magic snerra.tcl]
+
+# helpers for the test files
+set fresh_count 0
+
+proc fresh {} {
+    load snerra_test_[incr ::fresh_count]
+    return [cellname list self]
+}
+
+# paint, labels and subcells of the edit cell. A label alone leaves the
+# bounding box as it is, so the selection listing is part of the state.
+proc cell_state {} {
+    set cell [cellname list self]
+    select top cell
+    set bbox [box values]
+    box -20000um -20000um 20000um 20000um
+    select area
+    set content [what -list]
+    select clear
+    return [list $cell [cellname list children $cell] $bbox $content]
+}
+
+# runs a call that must fail in a new empty cell and passes its error on,
+# unless the call changed the cell
+proc rejected {script} {
+    fresh
+    set before [cell_state]
+    set code [catch {uplevel 1 $script} result]
+    if {[cell_state] ne $before} {
+        return -code error "edit cell changed by a rejected call ($result)"
+    }
+    return -code $code $result
+}
+
+proc draws {script} {
+    fresh
+    set layout [uplevel 1 $script]
+    expr {[dict exists $layout bbox] && [dict exists $layout terminals]}
+}
+
+proc symmetric {items} {
+    set last [expr {[llength $items] - 1}]
+    for {set i 0} {$i <= $last} {incr i} {
+        if {[lindex $items $i] ne [lindex $items [expr {$last - $i}]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc tally {items} {
+    set counts [dict create]
+    foreach item $items {
+        dict incr counts $item
+    }
+    return [lsort -stride 2 -integer [dict get $counts]]
+}
+
+proc near {values expected {tolerance 0.01}} {
+    if {[llength $values] != [llength $expected]} {
+        return 0
+    }
+    foreach value $values want $expected {
+        if {![string is double -strict $value] || abs($value - $want) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc labels_at {x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    select area
+    set names [lmap label [lindex [what -list] 1] {lindex $label 0}]
+    select clear
+    return $names
+}
+
+# each test cell is drawn once, in its own cell
+proc test_cell {name} {
+    global cells root
+    if {![info exists cells($name)]} {
+        load snerra_$name
+        source [file join $root magic $name.tcl]
+        set cells($name) [list [cellname list self] [draw_cell]]
+    }
+    lassign $cells($name) cell layout
+    load $cell
+    return $layout
+}
+
+proc terminal_problems {layout} {
+    lassign [dict get $layout bbox] x0 y0 x1 y1
+    set problems {}
+    dict for {net place} [dict get $layout terminals] {
+        lassign $place x y layer
+        if {[llength $place] != 3 || ![string is double -strict $x] || ![string is double -strict $y]} {
+            lappend problems "$net: bad place '$place'"
+        } elseif {$x < $x0 || $x > $x1 || $y < $y0 || $y > $y1} {
+            lappend problems "$net: $x $y outside the bbox"
+        }
+        if {$layer ni {metal1 metal2 metal3}} {
+            lappend problems "$net: layer '$layer'"
+        }
+    }
+    return $problems
+}
+
+proc missing_labels {layout} {
+    set missing {}
+    dict for {net place} [dict get $layout terminals] {
+        lassign $place x y
+        if {$net ni [labels_at $x $y]} {
+            lappend missing $net
+        }
+    }
+    return $missing
+}
+
+# an error in the test file itself still ends magic, so the runner
+# sees the missing results instead of a hung session
+if {[catch {source $env(SNERRA_TEST)} message]} {
+    puts [outputChannel] "## error: [string map {\n { }} $message]"
+}
+puts [outputChannel] "## complete"
+close [outputChannel]
+quit -noprompt
