@@ -516,15 +516,10 @@ proc snerra::ccpair {device w l fingers pattern args} {
     }
     set per_unit [expr {$fingers / $units}]
 
-    set is_p [is_pmos $device]
-    set dummies [dict get $options -dummies]
-    set layout_rows {}
+    set unit_rows {}
     set n 0
     foreach row $rows {
         set units_row {}
-        for {set i 0} {$i < $dummies} {incr i} {
-            lappend units_row [list $device $w $l $body $body $body XDUM[incr n]]
-        }
         foreach letter [split $row ""] {
             for {set i 0} {$i < $per_unit} {incr i} {
                 if {$letter eq "A"} {
@@ -534,15 +529,32 @@ proc snerra::ccpair {device w l fingers pattern args} {
                 }
             }
         }
+        lappend unit_rows $units_row
+    }
+    return [draw_array $unit_rows $device $w $l $body [dict get $options -dummies] $options]
+}
+
+# Adds the shorted dummy fingers at both row ends, then places, routes,
+# rings and labels the array.
+proc snerra::draw_array {unit_rows device w l body dummies options} {
+    set layout_rows {}
+    set n 0
+    foreach row $unit_rows {
+        set left {}
+        set right {}
         for {set i 0} {$i < $dummies} {incr i} {
-            lappend units_row [list $device $w $l $body $body $body XDUM[incr n]]
+            lappend left [list $device $w $l $body $body $body XDUM[incr n]]
         }
-        lappend layout_rows $units_row
+        for {set i 0} {$i < $dummies} {incr i} {
+            lappend right [list $device $w $l $body $body $body XDUM[incr n]]
+        }
+        lappend layout_rows [concat $left $row $right]
     }
 
     lassign [dict get $options -origin] x0 y0
     set ring [dict get $options -ring]
-    set layout [place_rows $layout_rows $x0 $y0 $body $ring [expr {$is_p ? "n" : "p"}]]
+    set kind [expr {[is_pmos $device] ? "n" : "p"}]
+    set layout [place_rows $layout_rows $x0 $y0 $body $ring $kind]
     return [finish $layout $body $ring $options]
 }
 
@@ -629,27 +641,17 @@ proc snerra::mirror {device w l ratios dummies args} {
     set order [centroid_order $counts]
     set columns [expr {$total / $nrows}]
 
-    set is_p [is_pmos $device]
-    set layout_rows {}
+    set unit_rows {}
     set n 0
     for {set r 0} {$r < $nrows} {incr r} {
         set units_row {}
-        for {set i 0} {$i < $dummies} {incr i} {
-            lappend units_row [list $device $w $l $body $body $body XDUM[incr n]]
-        }
         foreach k [lrange $order [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]] {
             lappend units_row [list $device $w $l $gate [lindex $sources $k] \
                 [lindex $drains $k] XM[expr {$k + 1}]_[incr n]]
         }
-        for {set i 0} {$i < $dummies} {incr i} {
-            lappend units_row [list $device $w $l $body $body $body XDUM[incr n]]
-        }
-        lappend layout_rows $units_row
+        lappend unit_rows $units_row
     }
-
-    lassign [dict get $options -origin] x0 y0
-    set ring [dict get $options -ring]
-    set layout [place_rows $layout_rows $x0 $y0 $body $ring [expr {$is_p ? "n" : "p"}]]
+    set layout [draw_array $unit_rows $device $w $l $body $dummies $options]
     dict set layout order $order
-    return [finish $layout $body $ring $options]
+    return $layout
 }
