@@ -27,7 +27,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
-build/gds/%.gds: magic/%.tcl magic/snerra.tcl magic/build.tcl magic/magicrc
+build/gds/%.gds: magic/%.tcl magic/snerra.tcl $(wildcard magic/snerra/*.tcl) magic/build.tcl magic/magicrc
 	@mkdir -p build/work/$* build/gds build/mag
 	cd build/work/$* && $(MAGIC) $(CURDIR)/magic/build.tcl $* $(CURDIR)/build > layout.log 2>&1 \
 		|| { cat layout.log; exit 1; }

@@ -8,16 +8,13 @@ file mkdir $out/mag $out/gds
 cellname rename (UNNAMED) $cell
 load $cell
 set layout [draw_cell]
-select top cell
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "layout $cell: [dict get $layout bbox] drc=$errors"
+set errors [snerra::drc_errors]
+puts "layout $cell: [dict get $layout bbox] drc=[llength $errors]"
 dict for {net place} [dict get $layout terminals] {
     puts "terminal $net: $place"
 }
-foreach {rule boxes} [drc listall why] {
-    puts "drc: $rule ([llength $boxes] places)"
+foreach error $errors {
+    puts "drc: $error"
 }
 gds write $out/gds/$cell.gds
 save $out/mag/$cell.mag

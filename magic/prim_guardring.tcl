@@ -3,11 +3,13 @@ proc draw_group {device x0 ring_kind supply gate drain} {
     set rows [list [list \
         [list $device 2 1 $gate $supply $gate XD${gate}] \
         [list $device 2 1 $gate $supply $drain XO${gate}]]]
-    set group [snerra::place_rows $rows $x0 0 {} 0 $ring_kind]
-    set terminals [dict get $group terminals]
+    set placement [snerra::place_rows $rows [snerra::finger_defs $rows] $x0 0 {}]
+    set routing [snerra::route_rows $placement {} {}]
+    set terminals [dict get $routing terminals]
     snerra::label_terminals [dict remove $terminals $supply]
 
-    lassign [dict get $group bbox] bx0 by0 bx1 by1
+    lassign [dict get $placement box] bx0 by0 bx1 by1
+    set bx1 [expr {[dict get $routing xend] + 0.5}]
     set ring [snerra::guardring $ring_kind [list [expr {$bx0 - 1.0}] [expr {$by0 - 1.0}] \
         [expr {$bx1 + 1.0}] [expr {$by1 + 1.0}]] 0.5 $supply]
 

@@ -4,7 +4,7 @@ test ccpair-cell-terminals {terminal names} -body {
 } -result {D1 D2 G1 G2 S}
 
 test ccpair-cell-bbox {bbox as measured} -body {
-    near [dict get [test_cell prim_ccpair] bbox] {-0.2 -0.2 47.18 56.0}
+    near [dict get [test_cell prim_ccpair] bbox] {-0.2 -0.2 47.18 56.07}
 } -result 1
 
 test ccpair-cell-places {terminals inside the bbox on metal} -body {
@@ -26,7 +26,7 @@ test mirror-cell-terminals {terminal names} -body {
 } -result {D1 D2 D4 G S1 S2 S4 VDD}
 
 test mirror-cell-bbox {bbox as measured} -body {
-    near [dict get [test_cell prim_mirror] bbox] {-0.2 -0.2 106.34 44.8}
+    near [dict get [test_cell prim_mirror] bbox] {-0.2 -0.2 110.34 44.87}
 } -result 1
 
 test mirror-cell-places {terminals inside the bbox on metal} -body {
@@ -43,7 +43,7 @@ test guardring-cell-terminals {terminal names} -body {
 } -result {DN DP GN GP VDD VSS}
 
 test guardring-cell-bbox {bbox as measured} -body {
-    near [dict get [test_cell prim_guardring] bbox] {-1.625 -1.7 20.145 8.3}
+    near [dict get [test_cell prim_guardring] bbox] {-1.625 -1.7 20.145 8.335}
 } -result 1
 
 test guardring-cell-places {terminals inside the bbox on metal} -body {

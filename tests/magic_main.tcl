@@ -40,10 +40,11 @@ proc rejected {script} {
     return -code $code $result
 }
 
-proc draws {script} {
+# draws in a new cell and returns its DRC errors
+proc clean {script} {
     fresh
-    set layout [uplevel 1 $script]
-    expr {[dict exists $layout bbox] && [dict exists $layout terminals]}
+    uplevel 1 $script
+    snerra::drc_errors
 }
 
 proc symmetric {items} {

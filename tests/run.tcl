@@ -33,8 +33,10 @@ proc run_magic {file scratch results} {
     set env(SNERRA_RESULTS) $results
     set command [list magic -dnull -noconsole -rcfile [file join $root magic magicrc] \
         [file join $tests magic_main.tcl]]
+    # hang guard only: the longest file, the size sweep, takes about a
+    # minute on two cores, and a slow machine must not fail it
     if {[auto_execok timeout] ne ""} {
-        set command [list timeout 120 {*}$command]
+        set command [list timeout 900 {*}$command]
     }
     set here [pwd]
     cd $scratch
@@ -85,6 +87,8 @@ foreach file $files {
             set complete 1
         } elseif {[string match "## error:*" $line]} {
             lappend broken "$base: [string range $line 3 end]"
+        } elseif {[string match "## note:*" $line]} {
+            puts "$base: [string range $line 9 end]"
         }
     }
     if {!$complete} {

@@ -43,33 +43,54 @@ test ccpair-w-below {w below wmin} -body {
     rejected {snerra::ccpair pfet_01v8_lvt 0.419 0.5 2 AB/BA}
 } -returnCodes error -match regexp -result {^snerra: w .*limit of 0\.42 um}
 
-test ccpair-w-min {w at wmin and l at lmin draw} -body {
-    draws {snerra::ccpair pfet_01v8_lvt 0.42 0.35 2 AB/BA}
-} -result 1
+test ccpair-w-min {w at wmin and l at lmin draw clean} -body {
+    clean {snerra::ccpair pfet_01v8_lvt 0.42 0.35 2 AB/BA}
+} -result {}
 
 test ccpair-w-above {w above 100} -body {
     rejected {snerra::ccpair pfet_01v8_lvt 100.01 0.5 2 AB/BA}
 } -returnCodes error -match regexp -result {^snerra: w .*limit of 100(\.0)? um}
 
-test ccpair-w-max {w at 100 draws} -body {
-    draws {snerra::ccpair pfet_01v8_lvt 100 0.5 2 AB/BA}
-} -result 1
+test ccpair-w-max {w at 100 draws clean} -body {
+    clean {snerra::ccpair pfet_01v8_lvt 100 0.5 2 AB/BA}
+} -result {}
 
 test ccpair-l-below {l below lmin} -body {
     rejected {snerra::ccpair pfet_01v8_lvt 1 0.349 2 AB/BA}
 } -returnCodes error -match regexp -result {^snerra: l .*limit of 0\.35 um}
 
-test ccpair-l-above {l above 100} -body {
-    rejected {snerra::ccpair pfet_01v8_lvt 1 100.01 2 AB/BA}
-} -returnCodes error -match regexp -result {^snerra: l .*limit of 100(\.0)? um}
+test ccpair-l-above {l above 25} -body {
+    rejected {snerra::ccpair pfet_01v8_lvt 1 25.01 2 AB/BA}
+} -returnCodes error -match regexp -result {^snerra: l .*limit of 25(\.0)? um}
+
+test ccpair-l-max {l at 25 draws clean without a ring} -body {
+    clean {snerra::ccpair pfet_01v8_lvt 1 25 2 AB/BA -ring 0}
+} -result {}
 
 test ccpair-nfet-l-below {lmin comes from the device} -body {
     rejected {snerra::ccpair nfet_01v8 1 0.149 2 AB/BA}
 } -returnCodes error -match regexp -result {^snerra: l .*limit of 0\.15 um}
 
-test ccpair-nfet-l-min {nfet at its own lmin draws} -body {
-    draws {snerra::ccpair nfet_01v8 1 0.15 2 AB/BA}
-} -result 1
+test ccpair-nfet-l-min {nfet at its own lmin draws clean} -body {
+    clean {snerra::ccpair nfet_01v8 1 0.15 2 AB/BA}
+} -result {}
+
+# sizes that drew with DRC errors before the gate contact was measured
+test ccpair-clean-w0.42-l0.15 {short nfet pair} -body {
+    clean {snerra::ccpair nfet_01v8 0.42 0.15 2 ABBA}
+} -result {}
+
+test ccpair-clean-w0.42-l0.3 {nfet pair just below the gate contact width} -body {
+    clean {snerra::ccpair nfet_01v8 0.42 0.3 2 ABBA}
+} -result {}
+
+test ccpair-clean-w2-l0.35 {wider nfet pair} -body {
+    clean {snerra::ccpair nfet_01v8 2 0.35 2 ABBA}
+} -result {}
+
+test mirror-clean-w0.6-l0.15 {short nfet mirror} -body {
+    clean {snerra::mirror nfet_01v8 0.6 0.15 {1 1} 1 -body VSS}
+} -result {}
 
 test ccpair-device {unknown device} -body {
     rejected {snerra::ccpair nfet_99v9 1 0.5 2 AB/BA}
@@ -111,9 +132,9 @@ test ccpair-ring-below {ring width below 0.41} -body {
     rejected {snerra::ccpair pfet_01v8_lvt 1 0.5 2 AB/BA -ring 0.409}
 } -returnCodes error -match regexp -result {^snerra: -ring .*limit of 0\.41 um}
 
-test ccpair-ring-min {ring width 0.41 draws} -body {
-    draws {snerra::ccpair pfet_01v8_lvt 1 0.5 2 AB/BA -ring 0.41}
-} -result 1
+test ccpair-ring-min {ring width 0.41 draws clean} -body {
+    clean {snerra::ccpair pfet_01v8_lvt 1 0.5 2 AB/BA -ring 0.41}
+} -result {}
 
 test ccpair-ring-nan {nan ring width} -body {
     rejected {snerra::ccpair pfet_01v8_lvt 1 0.5 2 AB/BA -ring nan}
@@ -161,14 +182,30 @@ test ccpair-names {four names for five nets} -body {
     rejected {snerra::ccpair pfet_01v8_lvt 1 0.5 2 AB/BA -names {G1 G2 D1 D2}}
 } -returnCodes error -match regexp -result {^snerra: -names must}
 
+test ccpair-names-drains {both drains on one net} -body {
+    rejected {snerra::ccpair nfet_01v8 1 0.5 2 AB/BA -names {G1 G2 D1 D1 S}}
+} -returnCodes error -match regexp -result {^snerra: -names names D1 as both drain A and drain B}
+
+test ccpair-names-drain-source {a drain on the source net} -body {
+    rejected {snerra::ccpair nfet_01v8 1 0.5 2 AB/BA -names {G1 G2 D1 S S}}
+} -returnCodes error -match regexp -result {^snerra: -names names S as both drain B and source}
+
+test ccpair-names-gates {a shared gate draws clean} -body {
+    clean {snerra::ccpair nfet_01v8 1 0.5 2 AB/BA -names {G G D1 D2 S}}
+} -result {}
+
+test ccpair-names-diode {a gate on its own drain draws clean} -body {
+    clean {snerra::ccpair nfet_01v8 1 0.5 2 AB/BA -names {D1 G2 D1 D2 S}}
+} -result {}
+
 # mirror limits
 test mirror-w-below {w below wmin} -body {
     rejected {snerra::mirror pfet_01v8_lvt 0.419 0.5 {1 1} 0}
 } -returnCodes error -match regexp -result {^snerra: w .*limit of 0\.42 um}
 
-test mirror-w-min {w at wmin and l at lmin draw} -body {
-    draws {snerra::mirror pfet_01v8_lvt 0.42 0.35 {1 1} 0}
-} -result 1
+test mirror-w-min {w at wmin and l at lmin draw clean} -body {
+    clean {snerra::mirror pfet_01v8_lvt 0.42 0.35 {1 1} 0}
+} -result {}
 
 test mirror-w-above {w above 100} -body {
     rejected {snerra::mirror pfet_01v8_lvt 100.01 0.5 {1 1} 0}
@@ -178,13 +215,13 @@ test mirror-l-below {l below lmin} -body {
     rejected {snerra::mirror pfet_01v8_lvt 1 0.349 {1 1} 0}
 } -returnCodes error -match regexp -result {^snerra: l .*limit of 0\.35 um}
 
-test mirror-l-max {l at 100 draws} -body {
-    draws {snerra::mirror pfet_01v8_lvt 1 100 {1 1} 0}
-} -result 1
+test mirror-l-max {l at 25 draws clean} -body {
+    clean {snerra::mirror pfet_01v8_lvt 1 25 {1 1} 0}
+} -result {}
 
-test mirror-l-above {l above 100} -body {
-    rejected {snerra::mirror pfet_01v8_lvt 1 100.01 {1 1} 0}
-} -returnCodes error -match regexp -result {^snerra: l .*limit of 100(\.0)? um}
+test mirror-l-above {l above 25} -body {
+    rejected {snerra::mirror pfet_01v8_lvt 1 25.01 {1 1} 0}
+} -returnCodes error -match regexp -result {^snerra: l .*limit of 25(\.0)? um}
 
 test mirror-device {unknown device} -body {
     rejected {snerra::mirror nfet_99v9 1 0.5 {1 1} 0}
@@ -230,9 +267,9 @@ test mirror-ring-below {ring width below 0.41} -body {
     rejected {snerra::mirror pfet_01v8_lvt 1 0.5 {1 1} 0 -ring 0.409}
 } -returnCodes error -match regexp -result {^snerra: -ring .*limit of 0\.41 um}
 
-test mirror-ring-min {ring width 0.41 draws} -body {
-    draws {snerra::mirror pfet_01v8_lvt 1 0.5 {1 1} 0 -ring 0.41}
-} -result 1
+test mirror-ring-min {ring width 0.41 draws clean} -body {
+    clean {snerra::mirror pfet_01v8_lvt 1 0.5 {1 1} 0 -ring 0.41}
+} -result {}
 
 test mirror-options-odd {odd options list} -body {
     rejected {snerra::mirror pfet_01v8_lvt 1 0.5 {1 1} 0 -rows}
@@ -246,14 +283,36 @@ test mirror-drains {one drain for two outputs} -body {
     rejected {snerra::mirror pfet_01v8_lvt 1 0.5 {1 1} 0 -drains D1}
 } -returnCodes error -match regexp -result {^snerra: -drains and -sources}
 
+test mirror-drains-twice {two outputs on one drain net} -body {
+    rejected {snerra::mirror pfet_01v8_lvt 1 0.5 {1 1} 0 -drains {D1 D1}}
+} -returnCodes error -match regexp -result {^snerra: -drains names D1 as both drain of output 1 and drain of output 2}
+
+test mirror-drain-source {an output drain on its source net} -body {
+    rejected {snerra::mirror pfet_01v8_lvt 1 0.5 {1 1} 0 -drains {D1 S}}
+} -returnCodes error -match regexp -result {^snerra: -sources names S as both drain and source}
+
+test mirror-diode {an output drain on the gate draws clean} -body {
+    clean {snerra::mirror nfet_01v8 1 0.5 {1 1} 0 -drains {G D2}}
+} -result {}
+
+test mirror-body-nfet {an nfet mirror has its body on VSS by default} -body {
+    fresh
+    lsort [dict keys [dict get [snerra::mirror nfet_01v8 1 0.5 {1 1} 0] terminals]]
+} -result {D1 D2 G S VSS}
+
+test mirror-body-pfet {a pfet mirror has its body on VDD by default} -body {
+    fresh
+    lsort [dict keys [dict get [snerra::mirror pfet_01v8 1 0.5 {1 1} 0] terminals]]
+} -result {D1 D2 G S VDD}
+
 # guardring limits
 test guardring-width-below {ring width below 0.41} -body {
     rejected {snerra::guardring p {0 0 2 2} 0.409 VSS}
 } -returnCodes error -match regexp -result {^snerra: width .*limit of 0\.41 um}
 
-test guardring-width-min {ring width 0.41 draws} -body {
-    draws {snerra::guardring p {0 0 2 2} 0.41 VSS}
-} -result 1
+test guardring-width-min {ring width 0.41 draws clean} -body {
+    clean {snerra::guardring p {0 0 2 2} 0.41 VSS}
+} -result {}
 
 test guardring-width-above {ring width above 10} -body {
     rejected {snerra::guardring n {0 0 2 2} 10.01 VDD}
@@ -263,13 +322,13 @@ test guardring-box-small {box below 1 um on a side} -body {
     rejected {snerra::guardring p {0 0 0.999 2} 0.5 VSS}
 } -returnCodes error -match regexp -result {^snerra: box .*limit of 1 um}
 
-test guardring-box-min {box of 1 um draws} -body {
-    draws {snerra::guardring n {0 0 1 1} 0.5 VDD}
-} -result 1
+test guardring-box-min {box of 1 um draws clean} -body {
+    clean {snerra::guardring n {0 0 1 1} 0.5 VDD}
+} -result {}
 
-test guardring-box-offset {box of 1 um away from the origin draws} -body {
-    draws {snerra::guardring p {1.3 0 2.3 1} 0.5 VSS}
-} -result 1
+test guardring-box-offset {box of 1 um away from the origin draws clean} -body {
+    clean {snerra::guardring p {1.3 0 2.3 1} 0.5 VSS}
+} -result {}
 
 test guardring-box-three {box with three numbers} -body {
     rejected {snerra::guardring p {0 0 2} 0.5 VSS}
@@ -335,5 +394,69 @@ test centroid-12 {odd total puts the odd output in the middle} -body {
     set order [snerra::centroid_order {1 2}]
     list [symmetric $order] [lindex $order [expr {[llength $order] / 2}]] [tally $order]
 } -result {1 0 {0 1 1 2}}
+
+# finger geometry
+test finger-geometry-short {the gate contact of a short finger lies above its diffusion} -body {
+    fresh
+    set g [snerra::finger_geometry [snerra::finger_cell nfet_01v8 0.42 0.15]]
+    lassign [dict get $g diff] dx0 dy0 dx1 dy1
+    lassign [dict get $g gate] gx0 gy0 gx1 gy1
+    lassign [dict get $g left] lx0 ly0 lx1 ly1
+    lassign [dict get $g right] rx0 ry0 rx1 ry1
+    list [expr {$gy0 >= $dy1}] [expr {$lx1 < 0 && $rx0 > 0}] \
+        [near [list $ly0 $ly1 $ry0 $ry1] [list $dy0 $dy1 $dy0 $dy1]] [near [expr {$dy1 - $dy0}] 0.42]
+} -result {1 1 1 1}
+
+test finger-geometry-cell {measuring a finger leaves the edit cell as it was} -body {
+    set cell [fresh]
+    snerra::paint_box metal1 0 0 1 1
+    set before [cell_state]
+    snerra::finger_defs [list [list {nfet_01v8 1 0.5 G S D X1}]]
+    expr {[cellname list self] eq $cell && [cell_state] eq $before}
+} -result 1
+
+# tap columns, on rows of one finger size with a given diffusion width
+proc tap_row {count width left right} {
+    set fingers [dict create {nfet_01v8 1 1} [dict create geometry \
+        [dict create diff [list 0 0 $width 1]]]]
+    set row [lrepeat $count {nfet_01v8 1 1 G S D X}]
+    snerra::tap_positions $row $fingers $left $right
+}
+
+test taps-short {a short row needs no column} -body {
+    tap_row 4 1.58 1.5 1.5
+} -result {}
+
+test taps-long {a long row gets one column in the middle} -body {
+    tap_row 20 2 1.5 1.5
+} -result {10}
+
+test taps-wide-right {a far right end adds end columns} -body {
+    tap_row 20 2 1.5 8
+} -result {0 10 20}
+
+test taps-wide-left {a far left end adds the same end columns} -body {
+    tap_row 20 2 8 1.5
+} -result {0 10 20}
+
+test taps-symmetric {columns of a long row are point-symmetric} -body {
+    set taps [tap_row 40 3 1.5 1.5]
+    list [expr {[llength $taps] > 1}] [lreverse [lmap index $taps {expr {40 - $index}}]]
+} -result [list 1 [tap_row 40 3 1.5 1.5]]
+
+test taps-reach-within {one finger within reach of the columns on both sides} -body {
+    tap_row 1 26.5 1.5 1.5
+} -result {0 1}
+
+test taps-reach-past {one finger past the reach of its columns} -body {
+    tap_row 1 26.7 1.5 1.5
+} -returnCodes error -match regexp -result {^snerra: l leaves a finger of 26\.70 um}
+
+test strapped-nets {nets with tracks in two rows or both above and below one} -body {
+    snerra::strapped_nets {
+        {{nfet_01v8 1 1 G S D1 X1} {nfet_01v8 1 1 B B B X2}}
+        {{nfet_01v8 1 1 G S D2 X3} {nfet_01v8 1 1 D2 S D2 X4}}
+    } B
+} -result {D2 G S}
 
 cleanupTests
