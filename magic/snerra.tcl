@@ -13,6 +13,7 @@ namespace eval snerra {
     variable gap 0.5
     variable track_pitch 0.8
     variable track_width 0.4
+    variable strap_gap 1.0
     variable strap_pitch 1.0
     variable strap_width 0.4
     variable clearance 1.0

@@ -176,6 +176,7 @@ proc snerra::place_rows {rows fingers x0 y0 taps} {
 proc snerra::route_rows {placement body join} {
     variable track_pitch
     variable track_width
+    variable strap_gap
     variable strap_pitch
     variable strap_width
 
@@ -216,7 +217,7 @@ proc snerra::route_rows {placement body join} {
 
     # one metal2 segment for each net on each track
     lassign [dict get $placement box] - - xright
-    set xstrap [expr {$xright + 1.0}]
+    set xstrap [expr {$xright + $strap_gap}]
     set straps 0
     set terminals [dict create]
     foreach net [lsort [dict keys $tracks]] {
@@ -273,6 +274,8 @@ proc snerra::route_rows {placement body join} {
 proc snerra::draw_array {unit_rows device w l body dummies options} {
     variable clearance
     variable tap_width
+    variable strap_gap
+    variable strap_pitch
 
     set layout_rows {}
     set n 0
@@ -298,7 +301,7 @@ proc snerra::draw_array {unit_rows device w l body dummies options} {
 
     set fingers [finger_defs $layout_rows]
     set straps [llength [strapped_nets $layout_rows $body]]
-    set right [expr {$margin_x - $width + ($straps > 0 ? 1.0 + $straps * $snerra::strap_pitch : 0.0)}]
+    set right [expr {$margin_x - $width + ($straps > 0 ? $strap_gap + $straps * $strap_pitch : 0.0)}]
     set taps [tap_positions [lindex $layout_rows 0] $fingers [expr {$margin_x - $width}] $right]
     set placement [place_rows $layout_rows $fingers [expr {$x0 + $margin_x}] [expr {$y0 + $margin_y}] $taps]
     set routing [route_rows $placement $body [expr {$x0 + $width / 2.0}]]
