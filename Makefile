@@ -10,15 +10,18 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(CURDIR)/magic/magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 
+BENCHES := $(patsubst xschem/tb/%.sch,build/benches/%.spice,$(wildcard xschem/tb/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts check signoff test clean
+.PHONY: all netlists benches layouts check signoff test clean
 .DELETE_ON_ERROR:
 
-all: netlists layouts
+all: netlists benches layouts
 
 netlists: $(NETLISTS)
+
+benches: $(BENCHES)
 
 layouts: $(LAYOUTS)
 
@@ -26,6 +29,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/benches/%.spice: xschem/tb/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p $(@D)
+	SNERRA_BENCH=1 $(XSCHEM) -o $(CURDIR)/build/benches $< > build/benches/$*.log 2>&1
+	@test -s $@ || { cat build/benches/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
 build/gds/%.gds: magic/%.tcl magic/snerra.tcl $(wildcard magic/snerra/*.tcl) magic/build.tcl magic/magicrc
 	@mkdir -p build/work/$* build/gds build/mag

@@ -10,6 +10,7 @@ proc draw_group {device x0 ring_kind supply gate drain} {
 
     lassign [dict get $placement box] bx0 by0 bx1 by1
     set bx1 [expr {[dict get $routing xend] + 0.5}]
+    snerra::tag_ring $gate $ring_kind [list $bx0 $by0 [dict get $routing xend] $by1]
     set ring [snerra::guardring $ring_kind [list [expr {$bx0 - 1.0}] [expr {$by0 - 1.0}] \
         [expr {$bx1 + 1.0}] [expr {$by1 + 1.0}]] 0.5 $supply]
 

@@ -15,8 +15,9 @@ proc fresh {} {
     return [cellname list self]
 }
 
-# paint, labels and subcells of the edit cell. A label alone leaves the
-# bounding box as it is, so the selection listing is part of the state.
+# paint, labels, subcells and properties of the edit cell. A label alone
+# leaves the bounding box as it is, so the selection listing is part of
+# the state.
 proc cell_state {} {
     set cell [cellname list self]
     select top cell
@@ -25,7 +26,7 @@ proc cell_state {} {
     select area
     set content [what -list]
     select clear
-    return [list $cell [cellname list children $cell] $bbox $content]
+    return [list $cell [cellname list children $cell] $bbox $content [property]]
 }
 
 # runs a call that must fail in a new empty cell and passes its error on,

@@ -2,7 +2,7 @@
 # fingers / (number of A) fingers, rows are separated by '/'.
 proc snerra::ccpair {device w l fingers pattern args} {
     set options [options $args {-kit sky130A -origin {0 0} -ring 0.5 \
-        -names {G1 G2 D1 D2 S} -body {} -dummies 1}]
+        -names {G1 G2 D1 D2 S} -body {} -dummies 1 -group pair}]
     check_device $device $w $l
     check_count fingers $fingers 1 256
     check_count -dummies [dict get $options -dummies] 0 8

@@ -92,5 +92,9 @@ proc snerra::options {argv defaults} {
     if {$ring ne "0"} {
         check_number -ring $ring $snerra::ring_min $snerra::ring_max
     }
+    if {[dict exists $options -group]
+            && ![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $options -group]]} {
+        fail -group "must be a letter followed by letters, digits or _, got '[dict get $options -group]'"
+    }
     return $options
 }

@@ -42,7 +42,7 @@ proc snerra::centroid_order {counts} {
 # body is VSS for nfets and VDD for pfets unless -body names it.
 proc snerra::mirror {device w l ratios dummies args} {
     set options [options $args {-kit sky130A -origin {0 0} -ring 0.5 \
-        -fingers 2 -rows 2 -gate G -sources S -drains {} -body {}}]
+        -fingers 2 -rows 2 -gate G -sources S -drains {} -body {} -group mirror}]
     check_device $device $w $l
     if {[llength $ratios] < 1} {
         fail ratios "must list at least one output ratio"

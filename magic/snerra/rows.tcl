@@ -315,5 +315,9 @@ proc snerra::draw_array {unit_rows device w l body dummies options} {
         [snap_um [expr {($by0 + $by1) / 2.0}]] metal1]
     label_terminals $terminals
     set devices [lmap unit [dict get $placement units] {dict get $unit name}]
-    return [dict create bbox [lmap v $extent {snap_um $v}] terminals $terminals devices $devices]
+    lassign [dict get $placement box] gx0 gy0 - gy1
+    set group [tag_ring [dict get $options -group] $kind \
+        [list $gx0 $gy0 [dict get $routing xend] $gy1]]
+    return [dict create bbox [lmap v $extent {snap_um $v}] terminals $terminals \
+        devices $devices group $group]
 }
