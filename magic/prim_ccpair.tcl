@@ -1,3 +1,3 @@
 proc draw_cell {} {
-    return [snerra::ccpair pfet_01v8_lvt 20 5 4 ABBA/BAAB -names {G1 G2 D1 D2 S}]
+    return [snerra::ccpair pfet_01v8_lvt 25 5 8 ABBA/BAAB -names {G1 G2 D1 D2 S}]
 }

@@ -4,7 +4,7 @@ test ccpair-cell-terminals {terminal names} -body {
 } -result {D1 D2 G1 G2 S}
 
 test ccpair-cell-bbox {bbox as measured} -body {
-    near [dict get [test_cell prim_ccpair] bbox] {-0.2 -0.2 47.18 56.07}
+    near [dict get [test_cell prim_ccpair] bbox] {-0.2 -0.2 73.5 66.07}
 } -result 1
 
 test ccpair-cell-places {terminals inside the bbox on metal} -body {
