@@ -24,9 +24,9 @@ vndiff_top ndiff_top 0 0.6
 vndiff_low ndiff_low 0 0.5
 xndiff ndiff_top ndiff_low 0 sky130_fd_pr__res_generic_nd w=1 l=20 mult=1
 
-* the junction diodes of the kit's diffusion resistors have rs = 9e-10 in
-* their model, and the terminal currents carry rounding errors of a few
-* percent, so the current is read in the body resistor
+* the terminal currents of the diffusion resistors are a few percent off and
+* do not balance, likely through the rs = 9e-10 of the kit's junction diodes,
+* so the current is read in the body resistor
 .save all @r.xpdiff.r0[i] @r.xndiff.r0[i]
 
 .control
