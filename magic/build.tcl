@@ -8,6 +8,10 @@ file mkdir $out/mag $out/gds
 cellname rename (UNNAMED) $cell
 load $cell
 set layout [draw_cell]
+
+# the GDS is written before any DRC run, because every later CIF pass of
+# this Magic leaves the precision resistor implants (RPM, URPM) out
+gds write $out/gds/$cell.gds
 set errors [snerra::drc_errors]
 puts "layout $cell: [dict get $layout bbox] drc=[llength $errors]"
 dict for {net place} [dict get $layout terminals] {
@@ -16,6 +20,5 @@ dict for {net place} [dict get $layout terminals] {
 foreach error $errors {
     puts "drc: $error"
 }
-gds write $out/gds/$cell.gds
 save $out/mag/$cell.mag
 quit -noprompt

@@ -51,13 +51,19 @@ proc snerra::res_cell {device w length} {
     return $def
 }
 
-# bounding box and end contacts of a unit, measured from its paint
+# Bounding box and end contacts of a unit, measured from its paint. The
+# unit is never selected whole as the top cell, because Magic then leaves
+# its precision resistor implant (RPM or URPM) out of the GDS.
 proc snerra::res_geometry {def} {
     set here [cellname list self]
     load $def
-    select top cell
-    lassign [lmap v [box values] {snap_um [magic::i2u $v]}] x0 y0 x1 y1
-    set geometry [dict create bbox [list $x0 $y0 $x1 $y1] \
+    set bbox [layer_bbox xpc,xhrpoly,uhrpoly -1000 -1000 1000 1000]
+    if {[llength $bbox] != 4} {
+        load $here
+        fail w "unit $def has no resistor body where one was expected"
+    }
+    lassign $bbox x0 y0 x1 y1
+    set geometry [dict create bbox $bbox \
         bottom [layer_bbox metal1 $x0 $y0 $x1 0] \
         top [layer_bbox metal1 $x0 0 $x1 $y1]]
     load $here
