@@ -26,11 +26,13 @@ proc snerra::res_device {type w} {
     fail w "is $w um, not one of the kit's widths for $type ([join $res_widths {, }] um)"
 }
 
-# kit limits of a unit length: lmin from the generator's defaults, and
-# the length must fall on the 0.01 um grid so that both ends snap
+# Kit limits of a unit length. The generator draws the body 0.16 um
+# shorter than l, and poly.1a needs 0.35 um of it, so the generator's own
+# lmin of 0.5 would draw an error and 0.51 is taken. The length must fall
+# on the 0.01 um grid so that both ends snap.
 proc snerra::check_res_length {device length} {
     variable res_lmax
-    set lmin [dict get [::sky130::${device}_defaults] lmin]
+    set lmin [expr {max([dict get [::sky130::${device}_defaults] lmin], 0.51)}]
     check_number length $length $lmin $res_lmax
     set steps [expr {$length * 100.0}]
     if {abs($steps - round($steps)) > 1e-6} {
