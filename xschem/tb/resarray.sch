@@ -28,9 +28,9 @@ C {devices/vsource.sym} -160 0 0 0 {name=V3 value=1}
 C {devices/lab_pin.sym} -160 -30 0 0 {name=l16 lab=R3P}
 C {devices/gnd.sym} -160 30 0 0 {name=l17 lab=GND}
 C {devices/code_shown.sym} 200 -250 0 0 {name=s1 only_toplevel=false
-value="* designed unit counts of R0, R1, R2 and R3
-.control
+value=".control
 op
+* designed unit counts of R0, R1, R2 and R3
 let n0 = 10
 let n1 = 41
 let n2 = 41
