@@ -53,9 +53,7 @@ proc snerra::res_cell {device w length} {
     return $def
 }
 
-# Bounding box and end contacts of a unit, measured from its paint. The
-# unit is never selected whole as the top cell, because Magic then leaves
-# its precision resistor implant (RPM or URPM) out of the GDS.
+# bounding box and end contacts of a unit, measured from its paint
 proc snerra::res_geometry {def} {
     set here [cellname list self]
     load $def
@@ -153,10 +151,10 @@ proc snerra::res_groups {pattern names connect dummy} {
     return $groups
 }
 
-# Metal2 spans of each group on each side of the row, as unit positions;
-# start and end stand for the left and right ends of the tracks. A series
-# chain joins its units in row order, alternately at the top and the
-# bottom. End P is on the bottom track at the left, end M at the right.
+# Metal2 spans of each group on each side of the row, as unit positions,
+# where start and end stand for the left and right ends of the tracks. A
+# series chain joins its units in row order, alternately at the top and
+# the bottom. End P is on the bottom track at the left, end M at the right.
 proc snerra::res_spans {group} {
     set positions [dict get $group positions]
     set count [llength $positions]
