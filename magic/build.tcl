@@ -18,4 +18,12 @@ foreach error $errors {
 }
 gds write $out/gds/$cell.gds
 save $out/mag/$cell.mag
+
+# The device cells go beside the layout, so that its .mag loads whole.
+# They are saved after it, because a cell saved into another folder than
+# its parent is named by its full path in the parent's file.
+foreach child [cellname list children] {
+    load $child
+    save $out/mag/$child.mag
+}
 quit -noprompt
