@@ -44,6 +44,13 @@ build/gds/%.gds: magic/%.tcl magic/snerra.tcl $(wildcard magic/snerra/*.tcl) mag
 
 check: all
 	tclsh tests/run.tcl
+	@mkdir -p build/guardring
+	@status=0; for cell in $(CELLS); do \
+		log=build/guardring/$$cell.log; \
+		$(MAGIC) check/guardring.tcl build/mag/$$cell.mag < /dev/null > $$log 2>&1 || status=1; \
+		grep '^pass \|^fail \|^guardring ' $$log || tail -n 20 $$log; \
+		grep -q "^guardring $$cell: .*, pass$$" $$log || status=1; \
+	done; exit $$status
 
 signoff: all
 	@mkdir -p build/signoff-logs
