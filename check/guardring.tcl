@@ -261,13 +261,8 @@ proc guardring::tags {} {
 
 # geometry
 
-# paint of the given types under the window, flattened, one rectangle
-# for each of Magic's tiles
-proc guardring::rects {types window} {
-    lassign $window x0 y0 x1 y1
-    box ${x0}i ${y0}i ${x1}i ${y1}i
-    select clear
-    select area [join $types ,]
+# the selection as one rectangle for each of Magic's tiles
+proc guardring::selected {} {
     set found {}
     if {[llength [lindex [what -list] 0]] > 0} {
         feedback clear
@@ -281,6 +276,20 @@ proc guardring::rects {types window} {
     }
     select clear
     return $found
+}
+
+proc guardring::set_box {rect} {
+    box values {*}[lmap value $rect {format %di $value}]
+}
+
+# paint of the given types under the window, subcells included; the
+# expansion is renewed because the scratch cell is loaded in between
+proc guardring::rects {types window} {
+    set_box $window
+    expand
+    select clear
+    select area [join $types ,]
+    return [selected]
 }
 
 # Space of the window that is connected to its outside, found with
@@ -299,29 +308,20 @@ proc guardring::flood {rects window} {
     erase *
     select clear
 
-    lassign [grow $window 1] x0 y0 x1 y1
-    box ${x0}i ${y0}i ${x1}i ${y1}i
+    set frame [grow $window 1]
+    set_box $frame
     paint $blocker
     foreach rect $rects {
         set part [clip $rect $window]
         if {$part ne ""} {
-            lassign $part a0 b0 a1 b1
-            box ${a0}i ${b0}i ${a1}i ${b1}i
+            set_box $part
             erase $blocker
         }
     }
-    box ${x0}i ${y0}i ${x0}i ${y0}i
+    lassign $frame x0 y0
+    set_box [list $x0 $y0 $x0 $y0]
     select region $blocker
-    feedback clear
-    select feedback
-    set space {}
-    set count [feedback count]
-    for {set i 1} {$i <= $count} {incr i} {
-        feedback find $i
-        lappend space [box values]
-    }
-    feedback clear
-    select clear
+    set space [selected]
     load $here
     return $space
 }

@@ -137,6 +137,10 @@ test ringcheck-past {inner edge one grid step past the reach} -body {
     ring_case past
 } -result {{fail pair: no p+ ring within 6 um of the box 2 1.5 10.98 8.69, the nearest p+ tap is 6.005 um away} {guardring ring_past: 1 group, 0 closed rings, 1 failed}}
 
+test ringcheck-in-child {a ring drawn in a subcell placed off the origin} -body {
+    ring_case in_child
+} -result {{pass pair: closed p+ ring, contacted, at 20 10 32.98 20.19} {guardring ring_in_child: 1 group, 1 closed ring, pass}}
+
 test ringcheck-untagged {a layout without tags passes and says so} -body {
     ring_case untagged
 } -result {{pass ring_untagged: no tagged device group} {guardring ring_untagged: 0 groups, 0 closed rings, pass}}
@@ -185,6 +189,11 @@ test ringcheck-run-fail {exit status 1 on a gap} -body {
 test ringcheck-run-missing {exit status 1 on a missing layout} -body {
     lindex [ring_run [file join $ring_cases ring_missing.mag]] 0
 } -result 1
+
+test ringcheck-run-orphan {a layout whose subcell file is missing} -body {
+    file copy -force [file join $ring_cases ring_in_child.mag] orphan.mag
+    ring_run orphan.mag
+} -result {1 {guardring orphan.mag: not checked, fail}}
 
 test ringcheck-run-usage {exit status 2 without a layout} -body {
     lindex [ring_run] 0

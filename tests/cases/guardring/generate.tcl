@@ -124,6 +124,20 @@ foreach {name distance} {within 6.0 past 6.005} {
 start_case $p untagged 0
 save_case untagged
 
+# The intact ring as a subcell, placed off the origin and tagged in its
+# parent. The parent is saved first, because a cell already saved into
+# a folder is named by its full path in a parent saved after it.
+start_case $p child 0
+load ring_in_child
+snerra::set_box 20 10 20 10
+getcell ring_child child 0 0
+lassign [dict get $p box] a0 b0 a1 b1
+property snerra_ring_pair [list p {*}[lmap v [list [expr {$a0 + 20}] [expr {$b0 + 10}] \
+    [expr {$a1 + 20}] [expr {$b1 + 10}]] {snerra::snap_um $v}]]
+save_case in_child
+load ring_child
+save_case child
+
 start_case $p bad_tag 0
 property snerra_ring_pair {p 2.0 1.5 wide 8.69}
 save_case bad_tag

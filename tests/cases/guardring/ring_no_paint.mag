@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797888191
+timestamp 1797888357
 << checkpaint >>
 rect 0 0 2596 2038
 << properties >>

@@ -20,6 +20,7 @@ The cases and the verdicts that `tests/guardring.test` expects are listed below.
 | `ring_no_ring.mag` | ring erased | no ring |
 | `ring_within.mag` | ring erased, a new one with its inner edge 6 um outside the box | pass |
 | `ring_past.mag` | ring erased, a new one with its inner edge 6.005 um outside the box | no ring |
+| `ring_in_child.mag` | the intact pair placed at 20, 10 um as the subcell `ring_child.mag`, tagged in the parent | pass |
 | `ring_untagged.mag` | tag left out | pass, no tagged group |
 | `ring_bad_tag.mag` | tag with a word for a coordinate | unparsed tag |
 | `ring_no_paint.mag` | header, a stored check area and the tag only | no paint |
