@@ -365,7 +365,7 @@ proc guardring::openings {space hull} {
     }
 
     set joined {}
-    foreach segment [lsort -integer -index 1 [lsort -integer -index 0 $segments]] {
+    foreach segment [lsort -integer -index 0 [lsort -integer -index 1 $segments]] {
         lassign $segment x0 y0 x1 y1
         set last [lindex $joined end]
         lassign $last a0 b0 a1 b1
@@ -375,7 +375,7 @@ proc guardring::openings {space hull} {
             lappend joined $segment
         }
     }
-    set segments [lsort -integer -index 0 [lsort -integer -index 1 $joined]]
+    set segments [lsort -integer -index 1 [lsort -integer -index 0 $joined]]
     set joined {}
     foreach segment $segments {
         lassign $segment x0 y0 x1 y1
@@ -572,53 +572,54 @@ proc guardring::judge {kind box} {
     return [list pass "closed $name ring, contacted, at [lmap v [bbox $ring_taps] {um $v}]" $extents]
 }
 
-# The check of one layout: a dictionary of its report lines, the counts
-# of groups, closed rings and failures.
-proc guardring::check {path} {
-    set result [dict create lines {} groups 0 rings 0 failures 1]
-    set code [catch {
-        lassign [load_layout $path] cell problem
-        if {$problem ne ""} {
-            dict set result lines [list "fail $path: $problem" "guardring $path: not checked, fail"]
-            return $result
-        }
-        if {[catch {tags} tags]} {
-            dict set result lines [list "fail $cell: $tags" "guardring $cell: not checked, fail"]
-            return $result
-        }
+proc guardring::not_checked {name reason} {
+    return [dict create lines [list "fail $name: $reason" "guardring $name: not checked, fail"] \
+        groups 0 rings 0 failures 1]
+}
 
-        set lines {}
-        set failures 0
-        set rings {}
-        if {[dict size $tags] == 0} {
-            lappend lines "pass $cell: no tagged device group"
-        }
-        foreach group [lsort [dict keys $tags]] {
-            lassign [dict get $tags $group] kind box
-            load $cell
-            lassign [judge $kind $box] verdict message extents
-            lappend lines "$verdict $group: $message"
-            if {$verdict ne "pass"} {
-                incr failures
-            }
-            foreach extent $extents {
-                if {$extent ni $rings} {
-                    lappend rings $extent
-                }
-            }
-        }
+proc guardring::report {path} {
+    lassign [load_layout $path] cell problem
+    if {$problem ne ""} {
+        return [not_checked $path $problem]
+    }
+    if {[catch {tags} tags]} {
+        return [not_checked $cell $tags]
+    }
+
+    set lines {}
+    set failures 0
+    set rings {}
+    if {[dict size $tags] == 0} {
+        lappend lines "pass $cell: no tagged device group"
+    }
+    foreach group [lsort [dict keys $tags]] {
+        lassign [dict get $tags $group] kind box
         load $cell
-        set groups [dict size $tags]
-        set outcome [expr {$failures > 0 ? "$failures failed" : "pass"}]
-        lappend lines "guardring $cell: [count $groups group], [count [llength $rings] {closed ring}], $outcome"
-        dict set result lines $lines
-        dict set result groups $groups
-        dict set result rings [llength $rings]
-        dict set result failures $failures
-    } message]
-    if {$code == 1} {
-        dict set result lines [list "fail $path: the check stopped: $message" "guardring $path: not checked, fail"]
-        dict set result failures 1
+        lassign [judge $kind $box] verdict message extents
+        lappend lines "$verdict $group: $message"
+        if {$verdict ne "pass"} {
+            incr failures
+        }
+        foreach extent $extents {
+            if {$extent ni $rings} {
+                lappend rings $extent
+            }
+        }
+    }
+    load $cell
+
+    set groups [dict size $tags]
+    set outcome [expr {$failures > 0 ? "$failures failed" : "pass"}]
+    lappend lines "guardring $cell: [count $groups group], [count [llength $rings] {closed ring}], $outcome"
+    return [dict create lines $lines groups $groups rings [llength $rings] failures $failures]
+}
+
+# The check of one layout: a dictionary of its report lines and the
+# counts of groups, closed rings and failures. An error inside the check
+# is a failure too.
+proc guardring::check {path} {
+    if {[catch {report $path} result]} {
+        return [not_checked $path "the check stopped: $result"]
     }
     return $result
 }

@@ -165,6 +165,14 @@ test ringcheck-no-kit {a layout of another technology} -body {
     lindex [ring_case no_kit] 0
 } -match glob -result {fail */ring_no_kit.mag: tech 'nokit', not sky130A}
 
+test ringcheck-bad-section {a section that names no layer} -body {
+    lindex [ring_case bad_section] 0
+} -match glob -result {fail */ring_bad_section.mag: unknown section 'psubdif' at line *}
+
+test ringcheck-not-magic {a file that is no Magic layout} -body {
+    lindex [ring_case not_magic] 0
+} -match glob -result {fail */ring_not_magic.mag: not a Magic layout (first line 'GDSII stream, not a Magic layout')}
+
 test ringcheck-no-paint {a file that loads as a cell without paint} -body {
     lindex [ring_case no_paint] 0
 } -match glob -result {fail */ring_no_paint.mag: the loaded cell has no paint}
@@ -176,6 +184,18 @@ test ringcheck-failures-counted {every failing case counts as failed} -body {
     }
     set counts
 } -result {1 1 1 1 1 1 1 1}
+
+test ringcheck-stopped {an error inside the check fails the layout} -setup {
+    rename guardring::judge guardring::judge_kept
+    proc guardring::judge {kind box} {
+        error "planted error"
+    }
+} -body {
+    lindex [ring_case intact] end
+} -cleanup {
+    rename guardring::judge {}
+    rename guardring::judge_kept guardring::judge
+} -match glob -result {guardring */ring_intact.mag: not checked, fail}
 
 # the check run on its own
 test ringcheck-run-pass {exit status 0 on an intact ring} -body {

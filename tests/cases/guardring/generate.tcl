@@ -155,6 +155,8 @@ set record "rect [lmap v $well {expr {round($v * 200)}}]"
 write_text wrong_well [join [concat $header [list "<< nwell >>" $record] [lrange $lines 4 end]] \n]
 
 write_text no_kit [string map {"tech sky130A" "tech nokit"} $intact]
+write_text bad_section [string map {"<< psubdiff >>" "<< psubdif >>"} $intact]
+write_text not_magic "GDSII stream, not a Magic layout\n"
 
 # the first half of the records, as left by an interrupted write
 write_text truncated [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]\n

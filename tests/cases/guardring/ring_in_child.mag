@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797888357
+timestamp 1797888451
 << checkpaint >>
 rect 1370 370 3928 2649
 use ring_child  ring_child_0

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797888357
+timestamp 1797888451
 << nmos >>
 rect 458 900 558 1100
 rect 774 900 874 1100

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797888357
+timestamp 1797888451
 << nwell >>
 rect -40 -40 2636 2087
 << pmos >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797888357
+timestamp 1797888451
 << checkpaint >>
 rect -1300 -860 1400 2060
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797888357
+timestamp 1797888451
 << checkpaint >>
 rect -2161 -2261 4757 4299
 << nmos >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797888357
+timestamp 1797888451
 << checkpaint >>
 rect -82 678 2678 3298
 << nmos >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797888357
+timestamp 1797888451
 << checkpaint >>
 rect -1300 -1300 3896 3338
 << pmos >>

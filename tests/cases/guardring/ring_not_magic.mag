@@ -1,0 +1,1 @@
+GDSII stream, not a Magic layout

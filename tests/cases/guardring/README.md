@@ -25,6 +25,8 @@ The cases and the verdicts that `tests/guardring.test` expects are listed below.
 | `ring_bad_tag.mag` | tag with a word for a coordinate | unparsed tag |
 | `ring_no_paint.mag` | header, a stored check area and the tag only | no paint |
 | `ring_no_kit.mag` | tech line names `nokit` | wrong technology |
+| `ring_bad_section.mag` | the `psubdiff` section misspelled | unknown section |
+| `ring_not_magic.mag` | one line of text | not a Magic layout |
 | `ring_truncated.mag` | first half of the intact file | cut short |
 | `ring_garbled.mag` | three records in the middle overwritten | unparsed line |
 
