@@ -3,7 +3,7 @@ export PDK_ROOT
 PDK ?= sky130A
 export PDK
 
-CELLS := prim_guardring prim_ccpair prim_mirror
+CELLS := prim_guardring prim_ccpair prim_mirror prim_caparray
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
