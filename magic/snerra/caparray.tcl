@@ -19,8 +19,8 @@ proc snerra::check_cap_size {w l} {
     foreach {argument value low high} [list w $w $wmin $wmax l $l $lmin $lmax] {
         check_number $argument $value $low $high
 
-        # the generator centres the plate on its origin, so an odd count of
-        # 5 nm grid steps would put both edges off the grid
+        # the generator grows the plate by half the size each way from its
+        # centre, so an odd count of 5 nm steps is drawn one step larger
         if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
             fail $argument "is $value um, which is not a multiple of the 0.01 um grid"
         }
@@ -44,8 +44,11 @@ proc snerra::check_ratios {ratios} {
     if {$total > $mim_units_max} {
         fail ratios "'$ratios' has $total units, above the limit of $mim_units_max"
     }
-    set odd [lsearch -all -not [lmap ratio $ratios {expr {$ratio % 2 == 0}}] 1]
-    if {[llength $odd] > 1} {
+    set odd 0
+    foreach ratio $ratios {
+        incr odd [expr {$ratio % 2}]
+    }
+    if {$odd > 1} {
         fail ratios "'$ratios' cannot be centred: each unit needs a mirror image through\
             the centre of the grid except the one middle unit, so at most one ratio may be odd"
     }
@@ -209,14 +212,12 @@ proc snerra::caparray {w l ratios args} {
     }
     check_distinct -names $roles
     foreach top $names {
-        set others [list "top plate" $top]
         foreach bottom $bottoms {
-            lappend others "bottom plate" $bottom
+            check_distinct -names [list "top plate" $top "bottom plate" $bottom]
         }
         if {$rings > 0} {
-            lappend others "dummy net" $dummy
+            check_distinct -names [list "top plate" $top "dummy net" $dummy]
         }
-        check_distinct -names $others
     }
 
     # grid with the dummy rings
