@@ -208,7 +208,7 @@ proc snerra::caparray {w l ratios args} {
     check_net -dummy $dummy
     set roles {}
     foreach top $names {
-        lappend roles "top plate of $top" $top
+        lappend roles "top plate [expr {[llength $roles] / 2 + 1}]" $top
     }
     check_distinct -names $roles
     foreach top $names {
@@ -359,10 +359,14 @@ proc snerra::caparray {w l ratios args} {
     # straps over every channel
     set ylow [lindex [dict get $track_y [lindex $channels 0]] 0]
     set yhigh [lindex [dict get $track_y [lindex $channels end-1]] end]
+
+    # the straps reach past the top track, so that every label sits on
+    # plain metal4 rather than on a via
+    set ylabel [expr {$yhigh + $track_width / 2.0 + $strap_width}]
     set terminals [dict create]
     foreach net $order xs $strap_x {
         paint_box metal4 [expr {$xs - $strap_width / 2.0}] [expr {$ylow - $track_width / 2.0}] \
-            [expr {$xs + $strap_width / 2.0}] [expr {$yhigh + $track_width / 2.0}]
+            [expr {$xs + $strap_width / 2.0}] [expr {$ylabel + $strap_width / 2.0}]
         dict for {r ylist} $track_y {
             foreach other [dict get $track_nets $r] yt $ylist {
                 if {$other eq $net} {
@@ -370,7 +374,7 @@ proc snerra::caparray {w l ratios args} {
                 }
             }
         }
-        dict set terminals $net [list [snap_um $xs] [snap_um [expr {$yhigh + $track_width / 2.0 - 0.05}]] metal4]
+        dict set terminals $net [list [snap_um $xs] [snap_um $ylabel] metal4]
     }
     label_terminals $terminals
     snap $savesnap

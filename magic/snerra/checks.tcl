@@ -88,7 +88,7 @@ proc snerra::options {argv defaults} {
     foreach value $origin {
         check_number -origin $value -10000 10000
     }
-    set ring [expr {[dict exists $options -ring] ? [dict get $options -ring] : 0}]
+    set ring [if {[dict exists $options -ring]} {dict get $options -ring} else {list 0}]
     if {$ring ne "0"} {
         check_number -ring $ring $snerra::ring_min $snerra::ring_max
     }
