@@ -133,6 +133,22 @@ proc snerra::cap_track_order {tops bottoms dummy rings} {
     return $order
 }
 
+# one net for each capacitor, C1 C2 ... or B1 B2 ... when none are given
+proc snerra::cap_nets {option nets count prefix} {
+    if {$nets eq ""} {
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend nets $prefix$i
+        }
+    }
+    if {[llength $nets] != $count} {
+        fail $option "must name one net for each of the $count ratios, got '$nets'"
+    }
+    foreach net $nets {
+        check_net $option $net
+    }
+    return $nets
+}
+
 # one unit definition, and its paint relative to the origin
 proc snerra::cap_unit {w l} {
     variable counter
@@ -188,22 +204,8 @@ proc snerra::caparray {w l ratios args} {
     set rings [dict get $options -dummies]
     check_count -dummies $rings 0 $mim_rings_max
 
-    set count [llength $ratios]
-    foreach option {-names -bottoms} prefix {C B} {
-        set nets [dict get $options $option]
-        if {$nets eq ""} {
-            for {set i 1} {$i <= $count} {incr i} {
-                lappend nets $prefix$i
-            }
-        }
-        if {[llength $nets] != $count} {
-            fail $option "must name one net for each of the $count ratios, got '$nets'"
-        }
-        foreach net $nets {
-            check_net $option $net
-        }
-        set [string range $option 1 end] $nets
-    }
+    set names [cap_nets -names [dict get $options -names] [llength $ratios] C]
+    set bottoms [cap_nets -bottoms [dict get $options -bottoms] [llength $ratios] B]
     set dummy [dict get $options -dummy]
     check_net -dummy $dummy
     set roles {}
@@ -229,10 +231,10 @@ proc snerra::caparray {w l ratios args} {
     for {set r 0} {$r < $grid_rows} {incr r} {
         set row {}
         for {set c 0} {$c < $grid_columns} {incr c} {
-            set ar [expr {$r - $rings}]
-            set ac [expr {$c - $rings}]
-            if {$ar >= 0 && $ar < $rows && $ac >= 0 && $ac < $columns} {
-                lappend row [lindex $active $ar $ac]
+            set inner_row [expr {$r - $rings}]
+            set inner_column [expr {$c - $rings}]
+            if {$inner_row >= 0 && $inner_row < $rows && $inner_column >= 0 && $inner_column < $columns} {
+                lappend row [lindex $active $inner_row $inner_column]
             } else {
                 lappend row -1
             }
@@ -281,13 +283,13 @@ proc snerra::caparray {w l ratios args} {
 
     # units
     set def [dict get $unit def]
-    set count_by_net [dict create]
+    set instances [dict create]
     for {set r 0} {$r < $grid_rows} {incr r} {
         for {set c 0} {$c < $grid_columns} {incr c} {
             set k [lindex $grid $r $c]
             set prefix [expr {$k < 0 ? "XDUM" : "X[lindex $names $k]_"}]
-            dict incr count_by_net $prefix
-            place_finger $def $prefix[dict get $count_by_net $prefix] \
+            dict incr instances $prefix
+            place_finger $def $prefix[dict get $instances $prefix] \
                 [expr {$x0 + $c * $pitch_x - $bx0}] [lindex $row_y $r]
         }
     }
@@ -325,7 +327,7 @@ proc snerra::caparray {w l ratios args} {
     }
 
     # dummies shorted, chained along dummy rows and up dummy columns
-    set band [expr {$track_width * 2.5}]
+    set bridge [expr {$track_width * 2.5}]
     for {set r 0} {$r < $grid_rows} {incr r} {
         set uy [lindex $row_y $r]
         set ym [expr {$uy + ($ty0 + $ty1) / 2.0}]
@@ -333,17 +335,17 @@ proc snerra::caparray {w l ratios args} {
         for {set c 0} {$c < $grid_columns} {incr c} {
             if {[lindex $grid $r $c] >= 0} continue
             set ux [expr {$x0 + $c * $pitch_x - $bx0}]
-            paint_box metal4 [expr {$ux + $tx1 - $band}] [expr {$ym - $band / 2.0}] \
-                [expr {$ux + $sx0 + $band}] [expr {$ym + $band / 2.0}]
+            paint_box metal4 [expr {$ux + $tx1 - $bridge}] [expr {$ym - $bridge / 2.0}] \
+                [expr {$ux + $sx0 + $bridge}] [expr {$ym + $bridge / 2.0}]
             if {$dummy_row && $c + 1 < $grid_columns} {
-                paint_box metal4 [expr {$ux + $sx1 - $band}] [expr {$ym - $band / 2.0}] \
-                    [expr {$ux + $pitch_x + $tx0 + $band}] [expr {$ym + $band / 2.0}]
+                paint_box metal4 [expr {$ux + $sx1 - $bridge}] [expr {$ym - $bridge / 2.0}] \
+                    [expr {$ux + $pitch_x + $tx0 + $bridge}] [expr {$ym + $bridge / 2.0}]
             }
             set dummy_column [expr {$c < $rings || $c >= $rings + $columns}]
             if {$dummy_column && $r + 1 < $grid_rows} {
                 set ynext [lindex $row_y [expr {$r + 1}]]
-                paint_box metal4 [expr {$ux + $sx0}] [expr {$uy + $sy1 - $band}] \
-                    [expr {$ux + $sx1}] [expr {$ynext + $sy0 + $band}]
+                paint_box metal4 [expr {$ux + $sx0}] [expr {$uy + $sy1 - $bridge}] \
+                    [expr {$ux + $sx1}] [expr {$ynext + $sy0 + $bridge}]
                 if {[dict exists $track_y [expr {$r + 1}]]} {
                     foreach net [dict get $track_nets [expr {$r + 1}]] \
                             yt [dict get $track_y [expr {$r + 1}]] {
