@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ratio error of the resistor array: 1 V across each group, the resistance from its current} -400 -300 0 0 0.3 0.3 {}
+T {ratio error of the resistor array: 1 uA from the supply through each group, the resistance from its voltage} -400 -300 0 0 0.3 0.3 {}
 C {prim_resarray.sym} 0 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} -100 0 0 0 {name=l1 lab=R0P}
 C {devices/lab_pin.sym} -100 20 0 0 {name=l2 lab=GND}
@@ -15,18 +15,21 @@ C {devices/lab_pin.sym} -100 100 0 0 {name=l6 lab=GND}
 C {devices/lab_pin.sym} -100 120 0 0 {name=l7 lab=R3P}
 C {devices/lab_pin.sym} -100 140 0 0 {name=l8 lab=GND}
 C {devices/lab_pin.sym} -100 160 0 0 {name=l9 lab=GND}
-C {devices/vsource.sym} -400 0 0 0 {name=V0 value=1}
-C {devices/lab_pin.sym} -400 -30 0 0 {name=l10 lab=R0P}
-C {devices/gnd.sym} -400 30 0 0 {name=l11 lab=GND}
-C {devices/vsource.sym} -320 0 0 0 {name=V1 value=1}
-C {devices/lab_pin.sym} -320 -30 0 0 {name=l12 lab=R1P}
-C {devices/gnd.sym} -320 30 0 0 {name=l13 lab=GND}
-C {devices/vsource.sym} -240 0 0 0 {name=V2 value=1}
-C {devices/lab_pin.sym} -240 -30 0 0 {name=l14 lab=R2P}
-C {devices/gnd.sym} -240 30 0 0 {name=l15 lab=GND}
-C {devices/vsource.sym} -160 0 0 0 {name=V3 value=1}
-C {devices/lab_pin.sym} -160 -30 0 0 {name=l16 lab=R3P}
-C {devices/gnd.sym} -160 30 0 0 {name=l17 lab=GND}
+C {devices/isource.sym} -400 0 0 0 {name=I0 value=1u}
+C {devices/lab_pin.sym} -400 -30 0 0 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} -400 30 0 0 {name=l11 lab=R0P}
+C {devices/isource.sym} -320 0 0 0 {name=I1 value=1u}
+C {devices/lab_pin.sym} -320 -30 0 0 {name=l12 lab=VDD}
+C {devices/lab_pin.sym} -320 30 0 0 {name=l13 lab=R1P}
+C {devices/isource.sym} -240 0 0 0 {name=I2 value=1u}
+C {devices/lab_pin.sym} -240 -30 0 0 {name=l14 lab=VDD}
+C {devices/lab_pin.sym} -240 30 0 0 {name=l15 lab=R2P}
+C {devices/isource.sym} -160 0 0 0 {name=I3 value=1u}
+C {devices/lab_pin.sym} -160 -30 0 0 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} -160 30 0 0 {name=l17 lab=R3P}
+C {devices/vsource.sym} -480 0 0 0 {name=Vdd value=\{vdd\}}
+C {devices/lab_pin.sym} -480 -30 0 0 {name=l18 lab=VDD}
+C {devices/gnd.sym} -480 30 0 0 {name=l19 lab=GND}
 C {devices/code_shown.sym} 200 -250 0 0 {name=s1 only_toplevel=false
 value=".control
 op
@@ -35,10 +38,10 @@ let n0 = 10
 let n1 = 41
 let n2 = 41
 let n3 = 10
-let r0 = -1 / i(v0)
-let r1 = -1 / i(v1)
-let r2 = -1 / i(v2)
-let r3 = -1 / i(v3)
+let r0 = v(R0P) / 1e-6
+let r1 = v(R1P) / 1e-6
+let r2 = v(R2P) / 1e-6
+let r3 = v(R3P) / 1e-6
 let e10 = 100 * ((r1 / r0) / (n1 / n0) - 1)
 let e20 = 100 * ((r2 / r0) / (n2 / n0) - 1)
 let e30 = 100 * ((r3 / r0) / (n3 / n0) - 1)
