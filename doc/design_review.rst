@@ -12,14 +12,14 @@ simulation of the first-order loop with an ideal amplifier, which chose the
 DTMOS element (finding 2), nothing in that review was simulated. Findings 10 to
 14 come from the second round, after the move to the nfet element.
 
-At present only the guard ring, the common-centroid pair and the mirror array
-exist. Their test cells ``prim_guardring``, ``prim_ccpair`` and ``prim_mirror``
-are signed off for DRC and LVS in ``signoff/primitives.toml``. The resistor
-and capacitor arrays, the bandgap and the oscillator are not built, and their
-tests are planned with the part they belong to and listed in
-``signoff/pending`` until then. Findings 1 and 10 have
-already set the sizes of two test cells. ``prim_ccpair`` is a pfet_01v8_lvt
-pair of 400 um² per side, drawn as four fingers of w = 20 um and l = 5 um per
+At present the five layout primitives exist, and their test cells
+``prim_guardring``, ``prim_ccpair``, ``prim_mirror``, ``prim_resarray`` and
+``prim_caparray`` are signed off for DRC, LVS, extraction and their four
+specification rows in ``signoff/primitives.toml``. The bandgap and the
+oscillator are not built, and their tests are planned with the part they
+belong to and listed in ``signoff/pending`` until then. Findings 1, 10 and 17
+have set the sizes of two test cells. ``prim_ccpair`` is a pfet_01v8_lvt pair
+of 1,000 um² per side, drawn as eight fingers of w = 25 um and l = 5 um per
 side in ABBA over BAAB with one dummy finger at each row end. ``prim_mirror``
 has pfet_01v8_lvt units of 240 um², each two fingers of w = 12 um and
 l = 10 um, in the ratio 1 : 1 : 4 with separate sources to which the bandgap
@@ -131,9 +131,9 @@ Findings of the plan review
        The budget is Rx ±1.6 %, delay ±0.6 %, supply ±0.4 % and coupling
        ±0.3 %. Studies use the combined library because the per-device model
        files give -1.47e-3/K.
-     - The resistor temperature study, planned with the passive primitives,
-       compares tc1 and tc2 with the kit. The osc_drift row in all 15 corner
-       and temperature cases is planned with the oscillator.
+     - The resistor temperature study compares tc1 and tc2 with the kit (see
+       the section on it below). The osc_drift row in all 15 corner and
+       temperature cases is planned with the oscillator.
    * - 8\. DTMOS junction areas lost in extraction
      - Sign-off simulates Magic's extraction, which takes as, ad, ps and pd
        from the drawn diffusion, while LVS compares only w and l. Units that
@@ -269,3 +269,47 @@ Case 1 replaces the plan's tie of the deep n-well to VDD. The supply-ramp
 coupling of finding 14 entered through the deep n-well at VDD, so the
 ramp-coupling study, and with it the equal coupling into X and Y, must be
 redone for the new tie.
+
+Resistor temperature study against the plan
+-------------------------------------------
+
+The study of findings 7 and 16 (*Resistor temperature study*) was run with
+the combined model library on single resistors at the three resistor
+corners. It confirms that xhigh_po is flat in ngspice and that high_po,
+generic poly and the diffusion resistors get the coefficients written in the
+kit. Three of the plan's figures differ from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Figure
+     - Plan
+     - Study
+   * - tc2 of p+ diffusion
+     - +5.9e-6/K²
+     - +2.20e-6/K², as the kit's model file writes it
+   * - tc1 and tc2 of high_po
+     - +0.50e-3/K, +1.2e-6/K²
+     - +0.468e-3/K and +1.13e-6/K² for the whole resistor at w = 0.69 um
+       and l = 10 um. The plan's figures are those of the body, and the
+       head has no coefficient, so the value depends on the drawn length.
+   * - two-resistor deck of finding 16
+     - +13.4 % and -19.6 % at -40 and 125 °C
+     - +17.78 % and -21.61 % with the kit's body model. The plan's figures
+       match tc1 = -2.0e-3/K with no tc2.
+
+With one fixed first-order cancellation the high_po residual of the
+oscillator's Ic / Vth stays within 0 and -1.03 % of its 27 °C value at every
+resistor corner, inside the ±1.6 % share of Rx and the PTAT share. None of
+the differences changes a decision of the plan. The oscillator's PTAT share
+is to be sized from the fitted tc1 of the drawn Rx rather than from the
+plan's figure.
+
+Two facts from the primitives bear on the bandgap. ``prim_resarray`` draws
+R3 as 10 units of 271 um² of body in all, below the 400 um² of finding 10,
+so the bandgap's R3 must be wider or longer than in the test cell. The mirror
+bench shows an output error of 1.3 to 2.5 % for a diode-connected input with
+the outputs at 0.4 V, from channel-length modulation, against 0.0003 % with
+equal drain voltages, so the bandgap keeps its mirror drains near one
+voltage.

@@ -9,7 +9,9 @@ Every layout is drawn by a generator under `magic/`, every schematic and testben
     make         # netlists every schematic with xschem and generates every layout with Magic
     make test    # make, the project's own tests, and every sign-off run
 
-`make check` runs the tcltest suites alone, and `make signoff` runs `signoff run` on each configuration in `signoff/`. Built files go to `build/`. CI runs `bash .ci/run`, which installs what is missing, runs `make test` and prints `signoff/pending`.
+`make check` runs the tcltest suites and the guard ring check (`check/guardring.tcl`) on every built layout, and `make signoff` runs `signoff run` on each configuration in `signoff/`. Built files go to `build/`. CI runs `bash .ci/run`, which installs what is missing, runs `make test` and prints `signoff/pending`.
+
+Studies run outside CI. `make -C study/resistor_temperature` runs the resistor temperature study and prints its tables, and needs python3 with NumPy.
 
 ## Sign-off
 
