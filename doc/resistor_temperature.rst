@@ -122,7 +122,7 @@ Fitted coefficients
 
 R(T) = R(27)·(1 + tc1·dT + tc2·dT²) with dT = T - 27 °C is fitted by least
 squares to all 166 points of each sweep. Every sweep is a quadratic to within
-0.003 ppm. The kit column evaluates the kit's model equations by hand for the
+0.003 ppm. The kit column evaluates the kit's model equations in closed form for the
 same sizes, as ngspice reads them, and agrees with the fit to the last digit
 shown. R(27) agrees within 0.3 Ohm, which is the voltage term of xhigh_po.
 
@@ -134,7 +134,7 @@ shown. R(27) agrees within 0.3 Ohm, which is the voltage term of xhigh_po.
      - R(27) (Ohm)
      - tc1 fitted (1e-3/K)
      - tc2 fitted (1e-6/K²)
-     - tc1, tc2 from the kit by hand
+     - tc1, tc2 from the kit in closed form
    * - xhigh_po
      - low
      - 26815.9

@@ -151,15 +151,7 @@ proc snerra::cap_nets {option nets count prefix} {
 
 # one unit definition, and its paint relative to the origin
 proc snerra::cap_unit {w l} {
-    variable counter
-    set name snerra_scratch_[incr counter]
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx 1 ny 1
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    select clear
-
+    set def [device_def sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1]
     set here [cellname list self]
     load $def
     select top cell

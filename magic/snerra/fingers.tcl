@@ -2,18 +2,24 @@ proc snerra::is_pmos {device} {
     return [string match pfet* $device]
 }
 
-# one finger definition for each device size, placed as instances later
-proc snerra::finger_cell {device w l} {
+# A definition drawn by one of the kit's generators, for placing as
+# instances later. The generator's own instance is removed again.
+proc snerra::device_def {generator args} {
     variable counter
     set name snerra_scratch_[incr counter]
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf 1 m 1 \
-        guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100
+    magic::gencell sky130::$generator $name {*}$args
     set def [instance list celldef $name]
     select cell $name
     delete
     select clear
     return $def
+}
+
+# one finger definition for each device size
+proc snerra::finger_cell {device w l} {
+    return [device_def sky130_fd_pr__$device w $w l $l nf 1 m 1 \
+        guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100]
 }
 
 # Terminal boxes of a finger definition relative to its origin, measured

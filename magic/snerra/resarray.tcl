@@ -41,16 +41,7 @@ proc snerra::check_res_length {device length} {
 }
 
 proc snerra::res_cell {device w length} {
-    variable counter
-    set name snerra_scratch_[incr counter]
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$device $name w $w l $length m 1 nx 1 \
-        guard 0 full_metal 1 vias 1
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    select clear
-    return $def
+    return [device_def $device w $w l $length m 1 nx 1 guard 0 full_metal 1 vias 1]
 }
 
 # bounding box and end contacts of a unit, measured from its paint

@@ -45,7 +45,7 @@ def at(temperature, resistance, value):
     return resistance[np.argmin(np.abs(temperature - value))]
 
 
-# kit model equations evaluated by hand, as (value at tnom, tc1, tc2, tnom)
+# kit model equations evaluated in closed form, as (value at tnom, tc1, tc2, tnom)
 def parts(kind, corner, intended=False):
     sheet = SHEET[kind][corner]
 
@@ -124,7 +124,7 @@ def main(build):
                          f"{tc1 * 1e3:+.4f}", f"{hand_tc1 * 1e3:+.4f}",
                          f"{tc2 * 1e6:+.4f}", f"{hand_tc2 * 1e6:+.4f}",
                          f"{error * 1e6:.3f}"])
-    table("fitted tc1 and tc2 against the kit's model equations by hand",
+    table("fitted tc1 and tc2 against the kit's model equations in closed form",
           ["type", "corner", "R27 sim", "R27 hand", "tc1 fit e-3", "tc1 hand e-3",
            "tc2 fit e-6", "tc2 hand e-6", "fit error ppm"], rows)
 
