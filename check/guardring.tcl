@@ -403,6 +403,13 @@ proc guardring::describe_openings {segments} {
     return [join $places ", "]
 }
 
+proc guardring::root {parent i} {
+    while {[lindex $parent $i] != $i} {
+        set i [lindex $parent $i]
+    }
+    return $i
+}
+
 # connected groups of touching rectangles, corners included, as the
 # space flood cannot pass between two rectangles that share a corner
 proc guardring::components {rects} {
@@ -416,25 +423,13 @@ proc guardring::components {rects} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $rects $j] a0 b0 a1 b1
             if {$x0 <= $a1 && $a0 <= $x1 && $y0 <= $b1 && $b0 <= $y1} {
-                set root_i $i
-                while {[lindex $parent $root_i] != $root_i} {
-                    set root_i [lindex $parent $root_i]
-                }
-                set root_j $j
-                while {[lindex $parent $root_j] != $root_j} {
-                    set root_j [lindex $parent $root_j]
-                }
-                lset parent $root_j $root_i
+                lset parent [root $parent $j] [root $parent $i]
             }
         }
     }
     set groups [dict create]
     for {set i 0} {$i < $count} {incr i} {
-        set root $i
-        while {[lindex $parent $root] != $root} {
-            set root [lindex $parent $root]
-        }
-        dict lappend groups $root $i
+        dict lappend groups [root $parent $i] $i
     }
     return [dict values $groups]
 }

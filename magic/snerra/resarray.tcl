@@ -209,7 +209,9 @@ proc snerra::resarray {type w length pattern dummies args} {
     lassign [dict get $geometry bottom] - - - bottom_top
     lassign [dict get $geometry top] - top_bottom - -
     set pitch [expr {$ux1 - $ux0 + $res_spacing}]
-    set count [expr {[string length [string map {" " ""} $pattern]] + 2 * $dummies}]
+    set row [concat [lrepeat $dummies {}] [split [string map {" " ""} $pattern] ""] \
+        [lrepeat $dummies {}]]
+    set count [llength $row]
 
     set xa [expr {$x0 + $width + $clearance}]
     set ya [expr {$y0 + ($closed ? $width + $clearance : 0.0)}]
@@ -227,8 +229,6 @@ proc snerra::resarray {type w length pattern dummies args} {
     set columns {}
     set index 0
     set number [dict create]
-    set row [concat [lrepeat $dummies {}] [split [string map {" " ""} $pattern] ""] \
-        [lrepeat $dummies {}]]
     foreach letter $row {
         set xc [snap_um [expr {$xunit + $index * $pitch}]]
         set prefix [expr {$letter eq "" ? "DUM" : $letter}]
