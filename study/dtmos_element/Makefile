@@ -1,0 +1,56 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+BUILD := $(abspath ../../build/study/dtmos_element)
+MAGIC := magic -dnull -noconsole -rcfile $(abspath ../../magic/magicrc)
+
+CORNERS := tt ss ff
+DECKS := junction element slope difference wells
+SEARCH := 8 9 10 11 12 13
+RESULTS := $(foreach corner,$(CORNERS),$(DECKS:%=$(BUILD)/$(corner)/%.txt)) \
+	$(SEARCH:%=$(BUILD)/tt/search_%/search.txt)
+
+.PHONY: all clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+.SECONDEXPANSION:
+
+all: $(BUILD)/tables.txt
+	@cat $<
+
+$(BUILD)/tables.txt: study.py $(BUILD)/unit.txt $(RESULTS)
+	python3 study.py report $(BUILD) > $@
+
+$(BUILD)/unit.txt: unit.tcl ../../magic/snerra.tcl $(wildcard ../../magic/snerra/*.tcl)
+	@mkdir -p $(BUILD)/magic
+	cd $(BUILD)/magic && $(MAGIC) $(CURDIR)/unit.tcl $@ < /dev/null > unit.log 2>&1 \
+		|| { cat unit.log; exit 1; }
+	@test -s $@
+
+# the first part of a run directory names the section of the library
+$(BUILD)/%/models.spice: spiceinit
+	@mkdir -p $(@D)
+	cp spiceinit $(@D)/.spiceinit
+	echo ".lib $(LIBRARY) $(firstword $(subst /, ,$*))" > $@
+
+$(BUILD)/%.spice: $$(@F)
+	@mkdir -p $(@D)
+	cp $< $@
+
+$(BUILD)/tt/search_%/search.spice: study.py
+	@mkdir -p $(@D)
+	python3 study.py search $* > $@
+
+$(BUILD)/%/wells.spice: study.py $(BUILD)/unit.txt
+	@mkdir -p $(@D)
+	python3 study.py wells $(BUILD) > $@
+
+# wrdata appends at every temperature, so an old table is removed first
+$(BUILD)/%.txt: $(BUILD)/%.spice $(BUILD)/$$(dir $$*)models.spice
+	rm -f $@
+	cd $(@D) && ngspice -b $(*F).spice > $(*F).log 2>&1 || { cat $(*F).log; exit 1; }
+	@! grep -i "^error" $(BUILD)/$*.log
+	@test -s $@
+
+clean:
+	rm -rf $(BUILD)
