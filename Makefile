@@ -4,6 +4,7 @@ PDK ?= sky130A
 export PDK
 
 CELLS := prim_guardring prim_ccpair prim_mirror prim_resarray prim_caparray
+BLOCKS := bandgap
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -11,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(CURDIR)/magic/magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory'
 
 BENCHES := $(patsubst xschem/tb/%.sch,build/benches/%.spice,$(wildcard xschem/tb/*.sch))
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all netlists benches layouts check signoff test clean
@@ -30,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
-build/benches/%.spice: xschem/tb/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+build/benches/%.spice: xschem/tb/%.sch xschem/xschemrc $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p $(@D)
 	SNERRA_BENCH=1 $(XSCHEM) -o $(CURDIR)/build/benches $< > build/benches/$*.log 2>&1
 	@test -s $@ || { cat build/benches/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
