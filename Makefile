@@ -15,7 +15,7 @@ BENCHES := $(patsubst xschem/tb/%.sch,build/benches/%.spice,$(wildcard xschem/tb
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists benches layouts check signoff test clean
+.PHONY: all netlists benches layouts check signoff test figures clean
 .DELETE_ON_ERROR:
 
 all: netlists benches layouts
@@ -68,6 +68,17 @@ signoff: all
 test: all
 	$(MAKE) check
 	$(MAKE) signoff
+
+# datasheet plots, committed under doc/figures
+figures: doc/figures/bandgap_vref_temp.png
+
+doc/figures/bandgap_vref_temp.png: doc/figures/vref_temp.spice build/netlist/bandgap.spice
+	@mkdir -p build/figures
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/figures/models.spice
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/figures/.spiceinit
+	cp build/netlist/bandgap.spice doc/figures/vref_temp.spice build/figures/
+	cd build/figures && ngspice -b vref_temp.spice > vref_temp.log 2>&1 || { cat vref_temp.log; exit 1; }
+	cp build/figures/bandgap_vref_temp.png $@
 
 clean:
 	rm -rf build

@@ -15,12 +15,12 @@ C {devices/lab_pin.sym} 220 -130 0 0 {name=l5 lab=d2}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l6 lab=d2}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l8 lab=d2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MDX W=20 L=1 mult=13 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 spiceprefix=X sa=0 sb=0 sd=0 nrd=0.0145 nrs=0.0145 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MDX W=20 L=1 mult=21 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 spiceprefix=X sa=0 sb=0 sd=0 nrd=0.0145 nrs=0.0145 model=nfet_01v8}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l9 lab=x}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l10 lab=x}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l11 lab=x}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l12 lab=x}
-C {sky130_fd_pr/diode.sym} 600 -100 0 0 {name=DW1 model=model__parasitic__diode_ps2dn area=955.9 perim=176.56 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 600 -100 0 0 {name=DW1 model=model__parasitic__diode_ps2dn area=1327.3 perim=206.16 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=l13 lab=x}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l14 lab=VSS}
 C {sky130_fd_pr/diode.sym} 800 -100 0 0 {name=DW2 model=model__parasitic__diode_ps2dn area=1327.3 perim=206.16 spiceprefix=X}
@@ -93,20 +93,30 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1800 300 0 0 {name=RSI[17:0] L=39.3 model=
 C {devices/lab_pin.sym} 1800 270 0 0 {name=l65 lab=VDD,rsi_[1:17]}
 C {devices/lab_pin.sym} 1800 330 0 0 {name=l66 lab=rsi_[1:17],si}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=CC W=15.66 L=15.66 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=CC W=15.66 L=15.66 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l68 lab=vg}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l69 lab=VDD}
-T {kick: MK pulls vg down until the sense device MS outruns the sink MB4} -100 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MS W=6 L=10 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" spiceprefix=X sa=0 sb=0 sd=0 nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8_lvt}
+T {kick: MK pulls vg down until the sense device MS outruns the sink MB4 and k rises} -100 540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MS W=3 L=10 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" spiceprefix=X sa=0 sb=0 sd=0 nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l70 lab=k}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l71 lab=vg}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l72 lab=VDD}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l73 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=MK W=0.42 L=10 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" spiceprefix=X sa=0 sb=0 sd=0 nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8}
-C {devices/lab_pin.sym} 220 730 0 0 {name=l74 lab=VSS}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l75 lab=k}
-C {devices/lab_pin.sym} 220 670 0 0 {name=l76 lab=vg}
-C {devices/lab_pin.sym} 220 700 0 0 {name=l77 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MK W=1 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" spiceprefix=X sa=0 sb=0 sd=0 nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8}
+C {devices/lab_pin.sym} 220 670 0 0 {name=l301 lab=vg}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l302 lab=kb}
+C {devices/lab_pin.sym} 220 730 0 0 {name=l303 lab=VSS}
+C {devices/lab_pin.sym} 220 700 0 0 {name=l304 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MKP W=0.42 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" spiceprefix=X sa=0 sb=0 sd=0 nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l305 lab=kb}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l306 lab=k}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l307 lab=VDD}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l308 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MKN W=0.42 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" spiceprefix=X sa=0 sb=0 sd=0 nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8}
+C {devices/lab_pin.sym} 220 870 0 0 {name=l309 lab=kb}
+C {devices/lab_pin.sym} 180 900 0 0 {name=l310 lab=k}
+C {devices/lab_pin.sym} 220 930 0 0 {name=l311 lab=VSS}
+C {devices/lab_pin.sym} 220 900 0 0 {name=l312 lab=VSS}
 T {amplifier bias, vbn2 is a tap on the bias resistor} 400 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 700 0 0 {name=RB[45:0] L=39.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 670 0 0 {name=l78 lab=VDD,rb_[1:45]}

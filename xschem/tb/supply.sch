@@ -48,6 +48,12 @@ let gm_id_m1 = @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xm1.ms
 let gm_id_m2 = @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
 echo gm_id_m1 = $&gm_id_m1
 echo gm_id_m2 = $&gm_id_m2
+let drop_m1 = v(VDD) - v(xdut.s1)
+let drop_m2 = v(VDD) - v(xdut.s2)
+let gm_id_eff_m1 = 1 / (1 / gm_id_m1 + drop_m1)
+let gm_id_eff_m2 = 1 / (1 / gm_id_m2 + drop_m2)
+echo gm_id_eff_m1 = $&gm_id_eff_m1
+echo gm_id_eff_m2 = $&gm_id_eff_m2
 let offset = (v(xdut.x) - v(xdut.y)) * 1e6
 echo offset_uv = $&offset
 dc Vdd 1.62 1.98 0.36
