@@ -1,0 +1,126 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+BUILD := $(abspath ../../build/study/bandgap_review)
+NETLIST := $(abspath ../../build/netlist/bandgap.spice)
+
+SAMPLES := 300
+GROUPS := all pair amplifier core rest
+CORNERS := tt ss_cold ff_hot ff_hot_low ss_cold_high
+
+# every ngspice run is single-threaded, so four jobs use four cores
+MAKEFLAGS += -j4
+
+# edits of each netlist variant, named after its subcircuit
+EDITS_bandgap :=
+EDITS_bandgap_no_m3 := no_m3
+EDITS_bandgap_no_mk := no_mk
+EDITS_bandgap_no_start := no_m3 no_mk
+EDITS_bandgap_no_wells := no_wells
+EDITS_bandgap_offset := offset
+EDITS_bandgap_offset_no_m3 := offset no_m3
+EDITS_bandgap_split := split
+
+RESULTS := $(BUILD)/injection/injection.log \
+	$(BUILD)/startup/tempco.txt \
+	$(BUILD)/wells/wells.txt \
+	$(GROUPS:%=$(BUILD)/mismatch/%/vref.txt) \
+	$(BUILD)/offset/offset.log \
+	$(CORNERS:%=$(BUILD)/loop/%/loop.txt)
+
+.PHONY: all clean FORCE
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: $(BUILD)/tables.txt
+	@cat $<
+
+$(BUILD)/tables.txt: review.py $(BUILD)/netlist.spice $(RESULTS)
+	python3 review.py report $(BUILD) > $@
+
+# the copy keeps its date while the schematic is unchanged
+$(BUILD)/netlist.spice: FORCE
+	$(MAKE) -C ../.. build/netlist/bandgap.spice
+	@mkdir -p $(@D)
+	cmp -s $(NETLIST) $@ || cp $(NETLIST) $@
+
+# run directories
+$(BUILD)/%/.spiceinit: spiceinit
+	@mkdir -p $(@D)
+	cp $< $@
+
+$(BUILD)/loop/%/models.spice: review.py
+	@mkdir -p $(@D)
+	python3 review.py header $* > $@
+
+$(BUILD)/mismatch/%/models.spice: review.py
+	@mkdir -p $(@D)
+	python3 review.py header tt mismatch > $@
+
+$(BUILD)/%/models.spice: review.py
+	@mkdir -p $(@D)
+	python3 review.py header tt > $@
+
+$(BUILD)/mismatch/%/bandgap.cir: review.py $(BUILD)/netlist.spice
+	@mkdir -p $(@D)
+	python3 review.py netlist $(BUILD)/netlist.spice bandgap $(filter-out only_all,only_$*) > $@
+
+$(BUILD)/mismatch/%/matched.spice: review.py $(BUILD)/netlist.spice
+	@mkdir -p $(@D)
+	if [ $* = all ]; then echo "* every device keeps its mismatch" > $@; \
+	else python3 review.py matched $(BUILD)/netlist.spice > $@; fi
+
+$(BUILD)/%.cir: review.py $(BUILD)/netlist.spice
+	@mkdir -p $(@D)
+	python3 review.py netlist $(BUILD)/netlist.spice $(notdir $*) $(EDITS_$(notdir $*)) > $@
+
+# deck in its run directory, a log that names an error fails the run
+define simulate
+cp $< $(@D)/
+cd $(@D) && ngspice -b $(notdir $<) > $(basename $(notdir $<)).log 2>&1 \
+	|| { cat $(basename $(notdir $<)).log; exit 1; }
+@! grep -i "error" $(@D)/$(basename $(notdir $<)).log
+endef
+
+SETUP = $(addprefix $(@D)/,.spiceinit models.spice)
+
+.SECONDEXPANSION:
+
+$(BUILD)/injection/injection.log: injection.spice $$(SETUP) $$(@D)/bandgap.cir
+	$(simulate)
+
+$(BUILD)/startup/tempco.txt: tempco.spice $$(SETUP) \
+		$$(addprefix $$(@D)/bandgap,.cir _no_m3.cir _no_mk.cir _no_start.cir)
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+$(BUILD)/wells/wells.txt: wells.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _no_wells.cir)
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+$(BUILD)/offset/offset.log: offset.spice $$(SETUP) \
+		$$(addprefix $$(@D)/bandgap_offset,.cir _no_m3.cir)
+	$(simulate)
+
+$(BUILD)/loop/%/loop.txt: loop.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _split.cir)
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+# one sample per run, seeded as sign-off seeds its mismatch samples
+$(BUILD)/mismatch/%/vref.txt: mismatch.spice $$(SETUP) $$(@D)/matched.spice $$(@D)/bandgap.cir
+	cp $< $(@D)/
+	echo "seed vref" > $@.part
+	cd $(@D) && for seed in $$(seq 1 $(SAMPLES)); do \
+		echo ".option seed=$$seed" > seed.spice; \
+		ngspice -b mismatch.spice > mismatch.log 2>&1 || { cat mismatch.log; exit 1; }; \
+		! grep -i "error" mismatch.log || exit 1; \
+		vref=$$(sed -n 's/^vref_v = //p' mismatch.log); \
+		[ -n "$$vref" ] || { cat mismatch.log; exit 1; }; \
+		echo "$$seed $$vref" >> vref.txt.part; \
+	done
+	mv $@.part $@
+
+clean:
+	rm -rf $(BUILD)
