@@ -1,0 +1,259 @@
+Bandgap reference
+=================
+
+The bandgap is a current-summing reference with DTMOS elements, after
+*Radiation hard analog circuits for ALICE ITS upgrade*, section 2.1. It
+gives VREF near 0.69 V and a copy of its branch current on IREF, and it runs
+from 1.62 to 1.98 V and from -40 to 125 °C with the 1.8 V devices of
+sky130A, high_po resistors and cap_mim_m3_1 only. The schematic is
+``xschem/bandgap.sch``. There is no layout yet, so every figure below was
+simulated on the schematic.
+
+Operation
+---------
+
+Matched pfet_01v8_lvt current sources share the gate node ``vg``. M1 feeds
+node X, where the element D1 (3 units) is in parallel with R1. M2 feeds
+node Y, where the element D2 (24 units) in series with R0 is in parallel
+with R2, which equals R1. The amplifier holds V(X) equal to V(Y), so the
+current in R0 carries the difference of the two element voltages and the
+current in R1 and R2 carries the element voltage. M4, three times M1,
+copies the sum into R3, which gives VREF. IREF is a copy of one M2-sized
+unit with its own source resistor.
+
+Each element unit is an nfet_01v8 of w = 20 um and l = 1 um with gate,
+drain and p-well tied to the element node and the source at VSS, in an
+isolated p-well inside a deep n-well. The deep n-well of each element, and
+the n-well ring that contacts it, is tied to that element's own node. Its
+junction to the substrate is carried in the schematic as the kit's ps2dn
+diode (DW1 on X, DW2 on the D2 node), with the same area and perimeter on
+both nodes, so that the two leakages cancel in the difference voltage.
+The element units carry as, ad, ps and pd of an unshared contacted
+diffusion. X also carries the 21 dummy units that fill its wells to the
+size of D2's, with every terminal on X.
+
+Every current source has a high_po source resistor that drops about
+0.26 V, which lowers the effective gm/Id of M1 and M2 to about 2.8 /V and
+with it the effect of their threshold mismatch. M3 shares the gate and the
+source node of M1, and with R1's source resistor of 16 units against 18 for
+M2 the X branch carries 12.5 % more current than the Y branch at every
+current. This offset share keeps X above Y at every current below the
+operating point.
+
+The amplifier is a folded cascode with a pfet_01v8_lvt input pair of
+1,000 um² per side, driven from X and Y directly. The n-well of the pair is
+tied to VDD, so that body effect lifts its common source at ff_hot, where
+V(X) is near 0.25 V. The folding devices and the load mirror carry source
+resistors, and the output is ``vg`` on the X side, so a rise of Y above X
+raises ``vg``. The amplifier has its own bias, a high_po resistor of about
+2.1 MOhm from VDD into a degenerated nfet diode. The cascode gate ``vbn2``
+is a tap on that resistor about 0.2 V above the diode's gate.
+
+The loop is compensated by CC (2 pF from ``vg`` to VDD). With 4 pF the
+start-up on a 1 us ramp took up to 15 us at ff_hot_low in a first
+simulation of the prototype, against 12 us with 2 pF, and the phase margin
+with 2 pF stays above 68 °.
+
+Start-up
+--------
+
+The loop also has a stable state with no current. While the mirrors carry
+little current, the sense device MS (a pfet_01v8_lvt on ``vg`` with no
+source resistor) is weaker than the 0.5 uA sink MB4, node ``k`` is low, and
+the kick device MK (an nfet_01v8 behind the inverter MKP, MKN) pulls ``vg``
+down. MS outruns the sink once the mirrors reach 42 to 71 % of their
+operating current, and ``k`` then rises to within 0.09 V of VDD, which
+turns MK fully off. MK acts on ``vg`` only, and no current that follows VDD
+reaches X or Y. The start-up bench and the crossing analysis belong to the
+next stage of the work.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - also the substrate
+   * - VREF
+     - output
+     - unbuffered, output resistance R3 (0.29 MOhm), for a 1 pF load with no
+       DC current
+   * - IREF
+     - output
+     - sources one M2-sized copy of the branch current into a load between
+       VSS and VDD - 0.4 V
+
+Devices
+-------
+
+Resistor units are high_po of w = 0.69 um and l = 39.3 um (19.0 kOhm at
+27 °C) unless the table says otherwise. A count of units is a series chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 30 30
+
+   * - Name
+     - Device
+     - Size
+     - Function
+   * - MD1, MD2
+     - nfet_01v8
+     - w = 20 um, l = 1 um, 3 and 24 units
+     - elements D1 on X and D2 on the D2 node
+   * - MDX
+     - nfet_01v8
+     - w = 20 um, l = 1 um, 21 units
+     - dummies in D1's wells, every terminal on X
+   * - DW1, DW2
+     - ps2dn diode
+     - 1327.3 um², 206.16 um each
+     - deep n-well to substrate on X and on the D2 node
+   * - R0
+     - high_po
+     - 10 units, 0.19 MOhm
+     - difference voltage to current
+   * - R1, R2
+     - high_po
+     - 40 units each, 0.76 MOhm
+     - element voltage to current
+   * - R3
+     - high_po
+     - 15 units, 0.29 MOhm, 407 um² of body
+     - output resistor
+   * - M1, M2
+     - pfet_01v8_lvt
+     - w = 12 um, l = 10 um, 2 units each
+     - branch current sources
+   * - M3
+     - pfet_01v8_lvt
+     - w = 3 um, l = 10 um
+     - offset share into X, on M1's source node
+   * - M4, MI
+     - pfet_01v8_lvt
+     - w = 12 um, l = 10 um, 6 and 2 units
+     - output branch and IREF
+   * - RS1, RS2, RS4, RSI
+     - high_po
+     - 16, 18, 6 and 18 units
+     - source resistors of M1 with M3, M2, M4 and MI
+   * - CC
+     - cap_mim_m3_1
+     - 4 units of 15.66 um, 2 pF
+     - compensation on ``vg``
+   * - MPX, MPY
+     - pfet_01v8_lvt
+     - w = 25 um, l = 5 um, 8 units each
+     - input pair, n-well on VDD
+   * - MT
+     - pfet_01v8
+     - w = 5 um, l = 5 um, 2 units
+     - tail, about 1 uA
+   * - MFX, MFY
+     - nfet_01v8
+     - w = 10 um, l = 10 um, 2 units each, source resistors of 10 units
+     - folding devices, about 1 uA each
+   * - MCX, MCY
+     - nfet_01v8
+     - w = 10 um, l = 10 um
+     - cascodes, gates on ``vbn2``
+   * - MLX, MLY
+     - pfet_01v8_lvt
+     - w = 10 um, l = 10 um, source resistors of 21 units
+     - load mirror, output on ``vg``
+   * - RB, RV
+     - high_po, w = 0.35 um
+     - 46 and 11 units of l = 39.3 um
+     - bias resistor, ``vbn2`` between them
+   * - MB1, MB2, MB4
+     - nfet_01v8
+     - w = 10 um, l = 10 um, source resistors of 10 units of w = 0.35 um
+     - bias diode, tail bias and kick sink, 0.5 uA each
+   * - MPB1
+     - pfet_01v8
+     - w = 5 um, l = 5 um
+     - tail bias diode
+   * - MS
+     - pfet_01v8_lvt
+     - w = 3 um, l = 10 um
+     - kick sense
+   * - MKP, MKN
+     - pfet_01v8, nfet_01v8
+     - w = 0.42 um, l = 1 um
+     - kick inverter
+   * - MK
+     - nfet_01v8
+     - w = 1 um, l = 20 um
+     - kick device
+   * - MDM, MPD, RD
+     - dummies
+     - 4 mirror units, 4 pair units, 2 resistor units
+     - array ends, every terminal on VDD or VSS
+
+Results
+-------
+
+RESULTS
+
+.. figure:: figures/bandgap_vref_temp.png
+
+   VREF against temperature at tt and 1.8 V on the schematic, drawn by
+   ``make figures`` at commit PLOTCOMMIT.
+
+Testbenches
+-----------
+
+Each testbench is an xschem schematic under ``xschem/tb/`` that netlists
+into ``build/benches/``. Every bench loads VREF with 1 pF and IREF with a
+0.6 V source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - dc
+     - operating point, 30 mismatch samples at tt for the vref_sigma row
+     - ``vref_v``, ``offset_uv`` (V(X) - V(Y)), ``iref_ua``
+   * - tempco
+     - DC temperature sweep from -40 to 125 °C in 5 °C steps, written with
+       ``wrdata`` and read by ``check/boxtc.tcl``
+     - ``tc_ppm``, the extremes and their temperatures, VREF at 27 °C
+   * - line
+     - DC sweep of VDD from 1.62 to 1.98 V
+     - ``sens_mv_per_v``
+   * - supply
+     - operating point at the corner's supply, and the offset at 1.62 and
+       1.98 V
+     - ``idd_ua``, ``vg_v``, vds - vdsat of the tail, pair, folding
+       devices, cascodes, output stage and M4, gm/Id of M1 and M2 alone and
+       with their source resistors, ``offset_change_uv``
+   * - loop
+     - AC, loop gain at ``vg`` by Blackman's formula: the impedance of
+       ``vg`` with the loop closed, and in a second instance whose X and Y
+       are held at AC ground by 1 F, give T = Z_held / Z_closed - 1
+     - ``pm_deg``, ``fc_hz``, ``dc_gain_db``
+
+``check/boxtc.tcl`` takes the box coefficient as (max VREF - min VREF) /
+(VREF at 27 °C × 165 K), with VREF at 27 °C interpolated when the sweep has
+no point there. It fails on a sweep that does not reach -40 or 125 °C, on
+temperatures that do not rise, and on an empty, cut-short or garbled file.
+Its cases are in ``tests/cases/boxtc/``, with the hand calculation of the
+parabola case in the README there.
+
+Not done yet
+------------
+
+The start-up and crossing benches, the planted faults, the layout and the
+sign-off on the extracted netlist are not built. Their rows are listed in
+``signoff/pending``.

@@ -11,7 +11,9 @@ Every layout is drawn by a generator under `magic/`, every schematic and testben
 
 `make check` runs the tcltest suites and the guard ring check (`check/guardring.tcl`) on every built layout, and `make signoff` runs `signoff run` on each configuration in `signoff/`. Built files go to `build/`. CI runs `bash .ci/run`, which installs what is missing, runs `make test` and prints `signoff/pending`.
 
-Studies run outside CI. `make -C study/resistor_temperature` runs the resistor temperature study and prints its tables, and needs python3 with NumPy.
+Studies run outside CI, each with its own Makefile that prints its tables: `make -C study/resistor_temperature` (needs python3 with NumPy), `make -C study/dtmos_element` and `make -C study/bandgap_review`, which needs the netlists from `make`. `make figures` redraws the datasheet plots in `doc/figures/` with ngspice's `gnuplot` command, and needs Debian's gnuplot package.
+
+The bandgap schematic is `xschem/bandgap.sch`, and `signoff/bandgap.toml` holds it to the specification's rows at every corner until its layout exists. Its datasheet is `doc/bandgap.rst`.
 
 ## Sign-off
 
@@ -30,5 +32,6 @@ The limits and corners in `signoff/*.limits.toml` are locked copies and are neve
 | KLayout | 0.30.8 | installed with the machine, called by `signoff` |
 | sky130A | open_pdks build in `$PDK_ROOT` | installed with the machine |
 | make, tcl, tcllib, git | Debian 13 | installed by `.ci/run` when missing |
+| gnuplot | Debian 13 | for `make figures` only |
 
 Magic, xschem and netgen are not taken from Debian, whose packages are older than the versions above. The tcltest package comes with Debian's tcl package.
