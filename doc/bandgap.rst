@@ -49,10 +49,9 @@ raises ``vg``. The amplifier has its own bias, a high_po resistor of about
 2.1 MOhm from VDD into a degenerated nfet diode. The cascode gate ``vbn2``
 is a tap on that resistor about 0.2 V above the diode's gate.
 
-The loop is compensated by CC (2 pF from ``vg`` to VDD). With 4 pF the
-start-up on a 1 us ramp took up to 15 us at ff_hot_low in a first
-simulation of the prototype, against 12 us with 2 pF, and the phase margin
-with 2 pF stays above 68 °.
+The loop is compensated by CC (2 pF from ``vg`` to VDD), half the 4 pF of
+the plan. The phase margin stays above 68 ° with 2 pF, and the smaller
+capacitor shortens the settling of the loop after the kick.
 
 Start-up
 --------
@@ -61,9 +60,11 @@ The loop also has a stable state with no current. While the mirrors carry
 little current, the sense device MS (a pfet_01v8_lvt on ``vg`` with no
 source resistor) is weaker than the 0.5 uA sink MB4, node ``k`` is low, and
 the kick device MK (an nfet_01v8 behind the inverter MKP, MKN) pulls ``vg``
-down. MS outruns the sink once the mirrors reach 42 to 71 % of their
-operating current, and ``k`` then rises to within 0.09 V of VDD, which
-turns MK fully off. MK acts on ``vg`` only, and no current that follows VDD
+down. MS has no source resistor, so it outruns the sink well before the
+mirrors reach their operating current, and ``k`` then rises close to VDD,
+which turns MK fully off. Removing MK from the schematic moves VREF by at
+most 14 uV from -40 to 125 °C at tt (``make -C study/bandgap_review`` at
+commit 08e7f9a). MK acts on ``vg`` only, and no current that follows VDD
 reaches X or Y. The start-up bench and the crossing analysis belong to the
 next stage of the work.
 
@@ -201,12 +202,111 @@ Resistor units are high_po of w = 0.69 um and l = 39.3 um (19.0 kOhm at
 Results
 -------
 
-RESULTS
+The rows of the specification were run with ``signoff run
+signoff/bandgap.toml`` at commit 08e7f9a, which holds the schematic to each
+row at every corner of the locked limits (``ROW/schematic``). The other
+figures come from ``signoff sim signoff/bandgap.toml BENCH`` at the same
+commit, over the five corners and, where the row asks for it, at -40, 27 and
+125 °C. The worst case is the one nearest its limit, or the extreme where a
+figure has no limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 30 12 14
+
+   * - Figure
+     - tt, 27 °C
+     - Worst, where
+     - Limit
+     - Bench
+   * - box coefficient
+     - 52.9 ppm/°C
+     - 53.1 ppm/°C at 1.62 V
+     - 60 ppm/°C
+     - tempco, tt only
+   * - line sensitivity
+     - 0.83 mV/V
+     - 1.36 mV/V, ff_hot, 125 °C
+     - 5 mV/V
+     - line
+   * - supply current
+     - 8.16 uA
+     - 10.52 uA, ss_cold_high, -40 °C
+     - 30 uA
+     - supply
+   * - VREF sigma / mean
+     - 0.76 %
+     - 30 samples at tt
+     - 1 %
+     - dc
+   * - phase margin
+     - 72.5 °
+     - 68.0 °, ss_cold_high
+     - 45 °
+     - loop
+   * - VREF
+     - 0.695 V
+     - 0.669 V (ff_hot_low, 125 °C) to 0.717 V (ss_cold_high, 27 °C)
+     -
+     - line
+   * - IREF into 0.6 V
+     - 0.81 uA
+     - 0.800 to 0.825 uA over the 30 samples at tt
+     -
+     - dc
+   * - loop crossover, DC loop gain
+     - 74 kHz, 58.0 dB
+     - 43 to 123 kHz, 52.0 dB at ff_hot
+     -
+     - loop
+   * - V(X) - V(Y)
+     - 25 uV
+     - 54 uV, ss_cold, -40 °C
+     -
+     - supply
+   * - change of V(X) - V(Y) from 1.62 to 1.98 V
+     - -37 uV
+     - -61 uV, ff_hot, 125 °C
+     -
+     - supply
+   * - ``vg``
+     - 0.883 V
+     - 0.513 V (ss_cold, -40 °C) to 1.300 V (ff_hot, 125 °C)
+     -
+     - supply
+   * - vds - vdsat, tail, pair, folding devices
+     - 0.79, 0.51, 0.087 V
+     - 0.44 V (ss_cold, -40 °C), 0.16 V (ff_hot, 125 °C), 0.057 V (ss_cold,
+       125 °C)
+     -
+     - supply
+   * - vds - vdsat, cascodes and output stage, M4
+     - 0.47, 0.71 V
+     - 0.19 V (ss_cold, -40 °C), 0.52 V (ss_cold, 125 °C)
+     -
+     - supply
+   * - gm/Id of M1, alone and with its source resistor
+     - 13.0 /V, 2.81 /V
+     - 16.6 /V (ss_cold, -40 °C), 2.99 /V (ff_hot_low, -40 °C)
+     -
+     - supply
+
+The margin of the folding devices is small because they run in weak
+inversion, where BSIM4's vdsat is a few thermal voltages. The extracted
+netlist will carry no deep n-well junction. Without DW1 and DW2 the box
+coefficient at tt and 1.8 V reads 49.0 ppm/°C instead of 52.9 ppm/°C, and
+VREF at 125 °C differs by 0.45 mV (``make -C study/bandgap_review`` at
+commit 08e7f9a, recorded in the design review).
+
+A 300-sample mismatch run at the same commit gives a VREF sigma of 0.68 %
+of its mean, 0.41 % from the input pair, 0.28 % from the folding and load
+devices with their source resistors and 0.47 % from the core. An offset at
+the input pair reaches VREF with a gain of 6.5.
 
 .. figure:: figures/bandgap_vref_temp.png
 
    VREF against temperature at tt and 1.8 V on the schematic, drawn by
-   ``make figures`` at commit PLOTCOMMIT.
+   ``make figures`` at commit 08e7f9a.
 
 Testbenches
 -----------

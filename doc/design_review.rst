@@ -12,18 +12,21 @@ simulation of the first-order loop with an ideal amplifier, which chose the
 DTMOS element (finding 2), nothing in that review was simulated. Findings 10 to
 14 come from the second round, after the move to the nfet element.
 
-At present the five layout primitives exist, and their test cells
-``prim_guardring``, ``prim_ccpair``, ``prim_mirror``, ``prim_resarray`` and
-``prim_caparray`` are signed off for DRC, LVS, extraction and their four
-specification rows in ``signoff/primitives.toml``. The bandgap and the
-oscillator are not built, and their tests are planned with the part they
-belong to and listed in ``signoff/pending`` until then. Findings 1, 10 and 17
-have set the sizes of two test cells. ``prim_ccpair`` is a pfet_01v8_lvt pair
-of 1,000 um² per side, drawn as eight fingers of w = 25 um and l = 5 um per
-side in ABBA over BAAB with one dummy finger at each row end. ``prim_mirror``
-has pfet_01v8_lvt units of 240 um², each two fingers of w = 12 um and
-l = 10 um, in the ratio 1 : 1 : 4 with separate sources to which the bandgap
-can add its source resistors.
+The five layout primitives exist, and their test cells ``prim_guardring``,
+``prim_ccpair``, ``prim_mirror``, ``prim_resarray`` and ``prim_caparray``
+are signed off for DRC, LVS, extraction and their four specification rows
+in ``signoff/primitives.toml``. The bandgap exists as a schematic
+(``xschem/bandgap.sch``, described in *Bandgap reference*), which
+``signoff/bandgap.toml`` holds to the tempco, line, supply, mismatch and
+loop rows at every corner. Its layout, its start-up and crossing benches
+and the oscillator are not built, and their tests are listed in
+``signoff/pending`` until they are. Findings 1, 10 and 17 have set the
+sizes of two test cells. ``prim_ccpair`` is a pfet_01v8_lvt pair of
+1,000 um² per side, drawn as eight fingers of w = 25 um and l = 5 um per
+side in ABBA over BAAB with one dummy finger at each row end.
+``prim_mirror`` has pfet_01v8_lvt units of 240 um², each two fingers of
+w = 12 um and l = 10 um, in the ratio 1 : 1 : 4 with separate sources to
+which the bandgap adds its source resistors.
 
 Findings of the plan review
 ---------------------------
@@ -219,6 +222,58 @@ Findings of the plan review
        and no junction. The study must be redone for the deep n-well tie of
        case 1 below.
 
+   * - 15\. Deep n-well leakage at 125 °C
+     - With the deep n-well of each element tied to its own node, the ps2dn
+       junction leaks about 1.6 pA/um² and 46 pA/um at 125 °C. Unequal wells
+       on X and on the D2 node move the difference voltage, and a design at
+       41 ppm/°C could read 63 ppm/°C on silicon. Magic extracts the deep
+       n-well only as capacitance, so the extracted netlist cannot show it.
+     - Medium
+     - Equal deep n-well area and perimeter on X and on the D2 node, with the
+       kit's ps2dn diode of the drawn size on each node in the schematic.
+     - The schematic carries DW1 and DW2 of 1327.3 um² and 206.16 um each.
+       With and without them, VREF at 125 °C at tt differs by -0.45 mV
+       against 0.5 mV (see the runs below).
+   * - 16\. xhigh_po flat over temperature
+     - ngspice applies no tc1 or tc2 to xhigh_po, whose body has a
+       voltage-dependent value. A core tuned to 36 ppm/°C on a flat xhigh_po
+       reads 188 ppm/°C with the intended coefficient.
+     - High
+     - Every resistor of the bandgap and the oscillator is high_po.
+     - The resistor temperature study (see below), and every resistor of
+       ``xschem/bandgap.sch`` is high_po of w = 0.69 um or, in the amplifier
+       bias, 0.35 um. The tempco row holds the result.
+   * - 17\. VREF mismatch budget no longer closes
+     - An input offset reaches VREF with a gain near 5.7, and a 400 um² pair
+       gives 0.66 % of VREF alone, about 1.0 % in all.
+     - High
+     - An input pair of 1,000 um² per side, source resistors on the folding
+       and load devices, and a budget recomputed from simulated gains one
+       group at a time.
+     - The vref_sigma row reads 0.76 % over 30 samples. The 300-sample run by
+       group gives 0.68 % in all, with a simulated gain of 6.5 (see the runs
+       below).
+   * - 18\. Area stretch out of reach
+     - The resistors, deep n-wells and gates take about 11,000 um² before the
+       amplifier, CC, dummies, rings and routing.
+     - Low
+     - None to the design. The area is printed against the stretch row.
+     - Not measured until the layout exists. The schematic holds 226 high_po
+       units of w = 0.69 um (about 6,100 um² of body) and 87 of w = 0.35 um.
+   * - 19\. Stale PTAT-ratio fault
+     - D2 drawn as 4 of 24 units makes a different circuit, not a ratio off
+       by two.
+     - Low
+     - The patch draws D2 as 12 of its 24 units.
+     - Not written yet, listed as ``snerra:fault:ptat_ratio``.
+   * - 20\. IREF too large for the oscillator
+     - A copy of the output branch is 3 to 6 uA, over the oscillator's
+       10 uA budget.
+     - Low
+     - IREF is one M1-sized unit with its own source resistor.
+     - MI in the schematic, two units of w = 12 um and l = 10 um on 18
+       source resistor units. The dc bench reads 0.81 uA at tt into 0.6 V.
+
 No failing case could be shown for the supply current, the loop polarity, the
 CI time on two cores, the island leakage at 125 °C (about 0.1 nA per island
 against at least 13 nA per D2 unit) or the DRC and LVS of the islands.
@@ -249,8 +304,9 @@ bandgap and the oscillator do not exist yet.
      - The deep n-well of each element is tied to that element's p-well node,
        with D1 and D2 in separate deep n-wells. The benches include the deep
        n-well to substrate junction.
-     - Not built yet, listed in ``signoff/pending`` as
-       ``bandgap:case:dnw_npn``.
+     - In the bandgap schematic each element's deep n-well is on its own
+       node. The layout is not drawn yet, and the element array is listed as
+       ``snerra:cell:prim_dtmos``.
    * - 2\. Oscillator lock-up at power-on
      - During power-up IREF is about 1 % of its final value, which makes Vth
        about 5 mV with both capacitors near 0 V. Comparator offset can drive
@@ -313,3 +369,233 @@ bench shows an output error of 1.3 to 2.5 % for a diode-connected input with
 the outputs at 0.4 V, from channel-length modulation, against 0.0003 % with
 equal drain voltages, so the bandgap keeps its mirror drains near one
 voltage.
+
+DTMOS element study against the plan
+------------------------------------
+
+The study (*DTMOS element study*) confirmed N = 8, the unit of w = 20 um and
+l = 1 um, and D1 of 3 units. Its simulated slope at 27 °C, 71.76 mV/decade
+at 0.11 uA, agrees with the hand value of 72.3 mV/decade from the
+subthreshold factor and the body transconductance. In its ideal-amplifier
+core, equal deep n-wells on X and on the D2 node left VREF 1.5 mV low at
+125 °C, and it proposed smaller wells on X. The schematic does not follow
+that proposal. The review below showed that the smaller wells overshoot in
+the real core, and the runs below show -0.45 mV for equal wells, inside the
+0.5 mV of finding 15. The core differs from the study's in its M3 share and
+its amplifier, and the study's figure is not reproduced by the schematic.
+In the schematic each D1 unit carries about 0.16 uA at 27 °C rather than
+0.11 uA, because M3 adds 12.5 % to the X branch. The study found the
+difference voltage nearly unchanged from 0.05 to 0.2 uA per unit.
+
+Review of the changed bandgap plan
+----------------------------------
+
+Drawing the schematic changed the plan in six places, and one reviewer who
+had no part in it worked cases through the changed plan, with the
+requirements and the plan only, by hand calculation and short ngspice runs
+with the kit's models and an ideal amplifier in place of the folded
+cascode. The changes were: the kick device controlled by the mirror current
+through a sense device instead of by V(X), the n-well of the input pair on
+VDD, a PMOS load without cascodes and a cascode bias tapped from the bias
+resistor, smaller deep n-wells on X than on the D2 node, M3 on the source
+node of M1 with a 20 % share, and M4 of three M1 units with R3 of 15 units
+for 406 um² of body.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - No.
+     - Failing case
+     - Severity
+     - Action
+   * - 1
+     - The smaller wells on X raise VREF by 0.79 mV at 125 °C at tt against
+       the 0.5 mV of finding 15, because the D2 node then leaks 1.19 times as
+       much as X, while the null lies near 0.94. Equal wells gave -0.004 mV
+       in the reviewer's core.
+     - High
+     - The schematic has equal wells on X and on the D2 node, as the plan
+       had before. The runs below give -0.45 mV.
+   * - 2
+     - The pfet kick device, with its source on ``vg``, turns off near
+       ``vg`` = 1.0 to 1.2 V at ss_cold, before the sense device trips near
+       0.81 V. After 20 us of a kick-only transient the M2 current was
+       0.3 nA, and the start then rests on the amplifier's random offset.
+     - High
+     - MK is now an nfet_01v8 (w = 1 um, l = 20 um) from ``vg`` to VSS,
+       driven through an inverter from ``k``, so it pulls ``vg`` down until
+       the sense device trips. The sense device shrank to w = 3 um and CC to
+       2 pF. The start-up bench of the next stage measures the result.
+   * - 3
+     - With a 20 % share the box coefficient at tt is 69 ppm/°C, above
+       60 ppm/°C, and not the 50 ppm/°C the plan quoted.
+     - Medium
+     - The share is 12.5 % (M1 and M3 on 16 source resistor units against 18
+       for M2, M3 of w = 3 um) with R1 = R2 = 40 units, which gives
+       52.9 ppm/°C at tt.
+   * - 4
+     - Each D1 unit carries 0.17 to 0.21 uA, not the 0.11 uA of the plan.
+     - Low
+     - A wrong figure in the plan, recorded in the study section above.
+   * - 5
+     - IREF spans 0.645 to 1.05 uA over the corners and follows the resistor
+       corner.
+     - Low
+     - Kept. The oscillator sets its frequency from ratios of IREF, so the
+       spread enters only its comparator and latch delay.
+
+The reviewer found no fault in the crossings of the branch I-V curves
+(exactly one besides zero at every 5 °C from -40 to 125 °C at the five
+corners with the 20 % share), the loop polarity, the mirror ratios down to
+5 % of the operating current, the model bins of every size, the IREF
+headroom, the supply current, the line sensitivity of the core or the
+resistor values. The real folded cascode, the mismatch runs and the full
+start-up were not checked by the reviewer.
+
+Runs on the bandgap schematic
+-----------------------------
+
+The design review asks for five runs on the schematic. They are in
+``study/bandgap_review/`` and were run at commit 08e7f9a with
+``make -C study/bandgap_review``, every deck with reltol = 1e-6, at tt,
+1.8 V and 27 °C unless a table says otherwise.
+
+**Injection at X (findings 4 and 12).** 10 nA is injected at X and, in a
+second run, at Y. The hand figure takes an ideal amplifier, the element
+slope of 71.8 mV/decade (31.18 mV per e-fold), R0 = 190.3 kOhm,
+R1 = R2 = 761.4 kOhm, R3 = 285.5 kOhm, M4 = 3 M2, the 12.5 % share and the
+simulated I(M2) = 0.8126 uA and V(X) = 335.55 mV. The elements then carry
+0.4735 and 0.3719 uA, their small-signal resistances are 65.86 and
+83.85 kOhm, the node conductances are G_X = 16.50 uS and G_Y = 4.96 uS, and
+a current d at X raises the branch current by G_Y d / (G_X - 1.125 G_Y) =
+0.4544 d. VREF moves by 3 R3 times that, 389 kOhm, or 0.39 mV per nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - VREF shift for 10 nA
+     - Hand figure
+     - Ratio
+   * - X
+     - +3.917 mV
+     - +3.892 mV
+     - 1.007
+   * - Y
+     - -13.111 mV
+     - -12.944 mV
+     - 1.013
+
+The sensitivity at X is 0.39 mV per nA, below the 1.3 to 1.6 mV per nA of
+finding 12, which was worked for a branch current of 0.3 uA. A current at Y
+acts 3.3 times as strongly and with the opposite sign.
+
+**Start-up devices (finding 12).** Box coefficient at tt and 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - VREF at -40, 27, 125 °C (V)
+     - Box coefficient
+   * - schematic
+     - 0.691703, 0.695006, 0.690372
+     - 52.89 ppm/°C
+   * - without M3
+     - 0.683763, 0.685135, 0.678255
+     - 64.70 ppm/°C
+   * - without MK
+     - 0.691703, 0.695006, 0.690358
+     - 53.00 ppm/°C
+   * - without M3 and MK
+     - 0.683762, 0.685134, 0.678241
+     - 64.81 ppm/°C
+
+Removing MK moves VREF by at most 14 uV, so MK is off at every
+temperature. R1 and R0 were
+chosen with M3 in place, so removing M3 moves the coefficient over the
+limit.
+
+**Deep n-well junctions (finding 15).** DW1 on X leaks 11.64 nA and DW2 on
+the D2 node 11.47 nA at 125 °C (read from the diode device, with gmin
+lowered to 1e-21). With them VREF at 125 °C is 0.446 mV lower than without
+them, against 0.5 mV, and the box coefficient at tt reads 52.89 ppm/°C with
+them and 49.02 ppm/°C without. The extracted netlist will lack the
+junctions, so it will read about 3.9 ppm/°C lower than the schematic from
+this alone, against the 5 ppm/°C agreement of finding 8.
+
+**Mismatch by group (findings 1, 10 and 17).** 300 samples at tt (seeds 1
+to 300), with every device's mismatch on and with one group at a time. The
+other groups get copies of the kit's subcircuits with the mismatch switch at
+0, so each device draws the same numbers in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - VREF sigma / mean
+     - 95 % interval
+     - Budget of the plan
+   * - every device
+     - 0.678 %
+     - 0.628 to 0.737 %
+     - about 0.7 %
+   * - input pair MPX, MPY
+     - 0.409 %
+     - 0.378 to 0.444 %
+     - about 0.42 %
+   * - folding and load devices with their source resistors
+     - 0.279 %
+     - 0.259 to 0.304 %
+     - at most 0.3 %
+   * - core: mirrors, source resistors, R0 to R3, elements
+     - 0.474 %
+     - 0.439 to 0.515 %
+     - 0.46 %
+   * - the rest: bias, tail, kick, CC, dummies
+     - 0.001 %
+     -
+     -
+
+The root sum of the four groups is 0.685 %, and the sum of the group
+deviations reproduces the every-device run sample by sample within
+0.037 mV rms. An offset source at the gate of MPX reaches VREF with a gain
+of 6.54 (6.69 without M3), against 5.7 and 6.3 in finding 17, which puts
+the pair's input offset at 0.43 mV.
+
+**Loop gain, second method (finding 11).** The loop bench takes the loop
+gain at ``vg`` from Blackman's formula. In a variant netlist the amplifier
+output (drains of MCX and MLX) was split from ``vg`` and the loop gain
+measured across the break by Middlebrook's double injection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC loop gain
+     - Crossover, Blackman and Middlebrook
+     - Phase margin, Blackman and Middlebrook
+   * - tt
+     - 57.95 dB
+     - 73.94, 73.93 kHz
+     - 72.54, 72.53 °
+   * - ss_cold
+     - 57.24 dB
+     - 64.12, 64.12 kHz
+     - 73.56, 73.56 °
+   * - ff_hot
+     - 52.04 dB
+     - 77.78, 77.77 kHz
+     - 72.25, 72.25 °
+   * - ff_hot_low
+     - 52.62 dB
+     - 43.09, 43.08 kHz
+     - 76.18, 76.18 °
+   * - ss_cold_high
+     - 59.99 dB
+     - 123.08, 123.07 kHz
+     - 68.06, 68.06 °
+
+The two methods agree within 0.01 ° at every corner, and the loop bench
+reads the same margins within 0.05 °.
