@@ -26,7 +26,7 @@ proc boxtc_case {name} {
     return [boxtc_run [file join $::boxtc_cases $name.txt]]
 }
 
-# sweeps that pass, figures worked by hand in tests/cases/boxtc/README.md
+# sweeps that pass, expected figures derived in tests/cases/boxtc/README.md
 test boxtc-parabola {parabola sampled every 5 C, 27 C interpolated} -body {
     boxtc_case parabola
 } -result {0 {{tc_ppm = 137.4866} {vref_min_v = 0.5863875} {vref_max_v = 0.5999875} {vref_27_v = 0.5995075} {t_min_c = -40} {t_max_c = 40}} {}}

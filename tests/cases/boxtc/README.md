@@ -20,7 +20,7 @@ The sweeps here are written by `generate.tcl` in this folder in the format of ng
 | `columns.txt` | `line.txt` with the temperature and 1.8 V as third and fourth columns, as `wrdata` writes a second vector | |
 | `wide.txt` | 0.59 + 1e-5 T | every 5 °C from -52.5 to 137.5 |
 
-The expected figures were worked out by hand as follows. Every result is in ppm/°C.
+The expected figures follow from the definition of the box coefficient, step by step. Every result is in ppm/°C.
 
 **parabola.** The vertex at 42.5 °C is not a sample. The samples at 40 and 45 °C lie 2.5 °C from it and share the maximum, 0.6 - 2e-6 × 6.25 = 0.5999875 V, reported at 40 °C. Both ends lie 82.5 °C from the vertex and share the minimum, 0.6 - 2e-6 × 6806.25 = 0.5863875 V, reported at -40 °C. 27 °C falls between the samples at 25 °C (0.6 - 2e-6 × 306.25 = 0.5993875 V) and 30 °C (0.6 - 2e-6 × 156.25 = 0.5996875 V), which gives 0.5993875 + 0.4 × 0.0003 = 0.5995075 V. The parabola itself is 0.5995195 V at 27 °C, but the check reads only the samples. The result is 0.0136 / (0.5995075 × 165) × 1e6 = 0.0136 / 98.9187375 × 1e6 = 137.4866.
 
