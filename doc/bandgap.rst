@@ -357,3 +357,9 @@ Not done yet
 The start-up and crossing benches, the planted faults, the layout and the
 sign-off on the extracted netlist are not built. Their rows are listed in
 ``signoff/pending``.
+
+Two points bear on the layout. The input pair has its n-well on VDD, while
+``prim_ccpair`` ties the n-well to the common source, so the bandgap needs
+the pair with its well as a separate terminal. DW1 and DW2 stand for the
+deep n-well junctions, which Magic extracts as capacitance only, so LVS
+will find them in the schematic alone.
