@@ -599,3 +599,48 @@ measured across the break by Middlebrook's double injection.
 
 The two methods agree within 0.01 ° at every corner, and the loop bench
 reads the same margins within 0.05 °.
+
+Review of the kick device and the compensation
+----------------------------------------------
+
+The changes that answered findings 2 and 3 of the review above (the nfet
+kick behind an inverter, the sense device of w = 3 um, CC of 2 pF, the
+12.5 % share and equal wells) were given to a second reviewer with the
+requirements and the changed plan only. The reviewer built a
+transistor-level deck of the plan with the folded cascode, filled the gaps
+of the text (the tail bias, an IREF load at half the supply, no drain
+junctions on ``k`` and ``vg``) and came within a few mV of the plan's
+operating points. No fault could be shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Result in the reviewer's deck
+   * - start-up from 0 V, no initial conditions, five corners at -40, 0, 27
+       and 125 °C, ramps of 1 us and 1 ms
+     - every run ended at its operating point. Worst time to within 1 % after
+       VDD valid: 12.84 us (ff_hot_low, 125 °C, 1 us ramp). On the 1 ms ramp
+       VREF settled before VDD valid in every case.
+   * - release of the kick, ``vg`` forced and swept
+     - MK releases at 43 to 73 % of the operating current, with ``vg`` at
+       least 120 mV above the release point at the operating point. X - Y is
+       +26 to +43 mV at release, so the amplifier keeps pulling ``vg`` down,
+       and X - Y changes sign once, at the operating current.
+   * - kick removed at the operating point
+     - VREF moves by at most 3.3 uV, MK leaks about 2 pA.
+   * - loop gain at ``vg`` by Tian's method, five corners at -40, 27 and
+       125 °C
+     - 53.2 to 60.5 dB, crossover 46 to 131 kHz, phase margin 66.9 to
+       75.3 °, gain margin 17.4 to 20.6 dB.
+
+Two observations are no fault. The kick's sink follows the bias node
+``nb``, which charges through the 2.1 MOhm bias resistor in about 3 us, so
+the kick acts late on a fast ramp and the amplifier, still weakly biased,
+does most of the settling. That is the cause of the 12.84 us at
+ff_hot_low. VREF overshoots to 0.80 V against 0.71 V final at ss_cold_high
+and -40 °C on the 1 us ramp, and no row limits overshoot. Mismatch, restarts
+from a partly charged supply and the temperature rows were not part of this
+review. The start-up and crossing benches of the next stage hold the
+schematic itself to these cases.
