@@ -34,7 +34,7 @@ RESULTS := $(BUILD)/injection/injection.log \
 all: $(BUILD)/tables.txt
 	@cat $<
 
-$(BUILD)/tables.txt: review.py $(BUILD)/netlist.spice $(RESULTS)
+$(BUILD)/tables.txt: review.py ../tables.py $(BUILD)/netlist.spice $(RESULTS)
 	python3 review.py report $(BUILD) > $@
 
 # the copy keeps its date while the schematic is unchanged

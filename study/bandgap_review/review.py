@@ -7,6 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+# the shared table printer lives one folder up
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tables import table
+
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
 # process, vdd, temperature and passive corner
@@ -272,14 +276,6 @@ def matched_copies(netlist):
 
 
 # tables
-
-def table(title, header_row, rows):
-    cells = [[str(cell) for cell in row] for row in [header_row] + rows]
-    widths = [max(len(row[k]) for row in cells) for k in range(len(header_row))]
-    print(title)
-    for row in cells:
-        print("  ".join(cell.rjust(width) for cell, width in zip(row, widths)))
-    print()
 
 
 def figures(path, names):

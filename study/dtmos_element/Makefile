@@ -18,7 +18,7 @@ RESULTS := $(foreach corner,$(CORNERS),$(DECKS:%=$(BUILD)/$(corner)/%.txt)) \
 all: $(BUILD)/tables.txt
 	@cat $<
 
-$(BUILD)/tables.txt: study.py $(BUILD)/unit.txt $(RESULTS)
+$(BUILD)/tables.txt: study.py ../tables.py $(BUILD)/unit.txt $(RESULTS)
 	python3 study.py report $(BUILD) > $@
 
 $(BUILD)/unit.txt: unit.tcl ../../magic/snerra.tcl $(wildcard ../../magic/snerra/*.tcl)

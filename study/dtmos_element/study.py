@@ -5,6 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+# the shared table printer lives one folder up
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tables import table
+
 TEMPERATURES = [float(t) for t in range(-40, 126, 5)] + [27.0]
 CORNERS = ["tt", "ss", "ff"]
 KELVIN = 273.15
@@ -62,14 +66,6 @@ def read(path, width=None):
 
 def thermal(temperature):
     return BOLTZMANN_OVER_Q * (temperature + KELVIN)
-
-
-def table(title, header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    print(title)
-    for row in [header] + rows:
-        print("  ".join(str(cell).rjust(width) for cell, width in zip(row, widths)))
-    print()
 
 
 # well plan

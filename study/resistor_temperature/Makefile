@@ -15,7 +15,7 @@ CORNERS := low nom high
 all: $(BUILD)/tables.txt
 	@cat $<
 
-$(BUILD)/tables.txt: fit.py $(CORNERS:%=$(BUILD)/%/single.txt) $(BUILD)/nom/equation.txt
+$(BUILD)/tables.txt: fit.py ../tables.py $(CORNERS:%=$(BUILD)/%/single.txt) $(BUILD)/nom/equation.txt
 	python3 fit.py $(BUILD) > $@
 
 $(BUILD)/%/models.spice: spiceinit

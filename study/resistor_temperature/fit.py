@@ -4,6 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
+# the shared table printer lives one folder up
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tables import table
+
 REFERENCE = 27.0
 KELVIN = 273.15
 GRID = np.arange(-40.0, 126.0, 1.0)
@@ -97,14 +101,6 @@ def centred(temperature, resistance, around):
 def ptat_ratio(tc1):
     share = tc1 * (KELVIN + REFERENCE)
     return share / (1 - share)
-
-
-def table(title, header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    print(title)
-    for row in [header] + rows:
-        print("  ".join(str(cell).rjust(width) for cell, width in zip(row, widths)))
-    print()
 
 
 def main(build):
