@@ -4,31 +4,32 @@ K {}
 V {}
 S {}
 E {}
-T {elements: D1 on x, D2 on d2, each deep n-well tied to its own p-well node} -100 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MD1 W=20 L=1 mult=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 spiceprefix=X sa=0 sb=0 sd=0 nrd=0.0145 nrs=0.0145 model=nfet_01v8}
+T {elements: D1 on x, D2 on d2, each deep n-well tied to its own p-well node
+units of two 10 um fingers around one shared source} -100 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MD1 W=20 L=1 mult=3 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 spiceprefix=X sa=0 sb=0 sd=0 nrd=0.0145 nrs=0.0145 model=nfet_01v8}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=x}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=x}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 lab=x}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MD2 W=20 L=1 mult=24 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 spiceprefix=X sa=0 sb=0 sd=0 nrd=0.0145 nrs=0.0145 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MD2 W=20 L=1 mult=24 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 spiceprefix=X sa=0 sb=0 sd=0 nrd=0.0145 nrs=0.0145 model=nfet_01v8}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l5 lab=d2}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l6 lab=d2}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l8 lab=d2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MDX W=20 L=1 mult=21 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 spiceprefix=X sa=0 sb=0 sd=0 nrd=0.0145 nrs=0.0145 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MDX W=20 L=1 mult=21 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 spiceprefix=X sa=0 sb=0 sd=0 nrd=0.0145 nrs=0.0145 model=nfet_01v8}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l9 lab=x}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l10 lab=x}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l11 lab=x}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l12 lab=x}
-C {sky130_fd_pr/diode.sym} 600 -100 0 0 {name=DW1 model=model__parasitic__diode_ps2dn area=1327.3 perim=206.16 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 600 -100 0 0 {name=DW1 model=model__parasitic__diode_ps2dn area=1265.45 perim=228.08 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=l13 lab=x}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/diode.sym} 800 -100 0 0 {name=DW2 model=model__parasitic__diode_ps2dn area=1327.3 perim=206.16 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 800 -100 0 0 {name=DW2 model=model__parasitic__diode_ps2dn area=1265.45 perim=228.08 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -130 0 0 {name=l15 lab=d2}
 C {devices/lab_pin.sym} 800 -70 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1000 -100 0 0 {name=R0[9:0] L=39.3 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -130 0 0 {name=l17 lab=y,r0_[1:9]}
-C {devices/lab_pin.sym} 1000 -70 0 0 {name=l18 lab=r0_[1:9],d2}
+C {devices/lab_pin.sym} 1000 -70 0 0 {name=l18 lab=r0_[1:9],r0t}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l19 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1200 -100 0 0 {name=R1[39:0] L=39.3 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -130 0 0 {name=l20 lab=x,r1_[1:39]}
@@ -46,6 +47,10 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1800 -100 0 0 {name=RD[1:0] L=39.3 model=r
 C {devices/lab_pin.sym} 1800 -130 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 1800 -70 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l31 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2000 -100 0 0 {name=R0T[4:0] L=39.3 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 -130 0 0 {name=l313 lab=r0t}
+C {devices/lab_pin.sym} 2000 -70 0 0 {name=l314 lab=d2}
+C {devices/lab_pin.sym} 1980 -100 0 0 {name=l315 lab=VSS}
 T {mirrors with source resistors, M3 shares the source of M1} -100 140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M1 W=12 L=10 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" spiceprefix=X sa=0 sb=0 sd=0 nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l32 lab=x}
