@@ -21,16 +21,20 @@ current in R1 and R2 carries the element voltage. M4, three times M1,
 copies the sum into R3, which gives VREF. IREF is a copy of one M2-sized
 unit with its own source resistor.
 
-Each element unit is an nfet_01v8 of w = 20 um and l = 1 um with gate,
-drain and p-well tied to the element node and the source at VSS, in an
-isolated p-well inside a deep n-well. The deep n-well of each element, and
+Each element unit is an nfet_01v8 of two fingers of w = 10 um and
+l = 1 um on either side of one shared source diffusion, with the two drains
+outside. Gate, drains and p-well are tied to the element node and the
+source is at VSS, in an isolated p-well inside a deep n-well. The deep n-well of each element, and
 the n-well ring that contacts it, is tied to that element's own node. Its
 junction to the substrate is carried in the schematic as the kit's ps2dn
 diode (DW1 on X, DW2 on the D2 node), with the same area and perimeter on
 both nodes, so that the two leakages cancel in the difference voltage.
-The element units carry as, ad, ps and pd of an unshared contacted
-diffusion. X also carries the 21 dummy units that fill its wells to the
-size of D2's, with every terminal on X.
+Each unit carries the as, ad, ps and pd of the unit that the kit's Magic
+generator draws with nf = 2, a shared source of 0.29 um by 10 um
+(as = 2.9 um², ps = 20.58 um) and two outer drains (ad = 5.8 um²,
+pd = 41.16 um). No diffusion is shared between units. X also carries the
+21 dummy units that fill its wells to the size of D2's, with every
+terminal on X.
 
 Every current source has a high_po source resistor that drops about
 0.26 V, which lowers the effective gm/Id of M1 and M2 to about 2.8 /V and
@@ -108,20 +112,22 @@ Resistor units are high_po of w = 0.69 um and l = 39.3 um (19.0 kOhm at
      - Function
    * - MD1, MD2
      - nfet_01v8
-     - w = 20 um, l = 1 um, 3 and 24 units
+     - units of two fingers of w = 10 um, l = 1 um around a shared source,
+       3 and 24 units
      - elements D1 on X and D2 on the D2 node
    * - MDX
      - nfet_01v8
-     - w = 20 um, l = 1 um, 21 units
+     - 21 units of the same kind
      - dummies in D1's wells, every terminal on X
    * - DW1, DW2
      - ps2dn diode
-     - 1327.3 um², 206.16 um each
+     - 1197.45 um², 196.08 um each
      - deep n-well to substrate on X and on the D2 node
-   * - R0
+   * - R0, R0T
      - high_po
-     - 10 units, 0.19 MOhm
-     - difference voltage to current
+     - 10 units in series with a bank of 5 units in parallel, 10.2 units
+       or 0.194 MOhm
+     - difference voltage to current, R0T sets the trim
    * - R1, R2
      - high_po
      - 40 units each, 0.76 MOhm
