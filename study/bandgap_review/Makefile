@@ -7,8 +7,8 @@ SAMPLES := 300
 GROUPS := all pair amplifier core rest
 CORNERS := tt ss_cold ff_hot ff_hot_low ss_cold_high
 
-# every ngspice run is single-threaded, so four jobs use four cores
-MAKEFLAGS += -j4
+# every ngspice run is single-threaded, so three jobs use three cores
+MAKEFLAGS += -j3
 
 # edits of each netlist variant, named after its subcircuit
 EDITS_bandgap :=
@@ -34,8 +34,8 @@ RESULTS := $(BUILD)/injection/injection.log \
 all: $(BUILD)/tables.txt
 	@cat $<
 
-$(BUILD)/tables.txt: review.py ../tables.py $(BUILD)/netlist.spice $(RESULTS)
-	python3 review.py report $(BUILD) > $@
+$(BUILD)/tables.txt: review.tcl ../tables.tcl $(BUILD)/netlist.spice $(RESULTS)
+	tclsh review.tcl report $(BUILD) > $@
 
 # the copy keeps its date while the schematic is unchanged
 $(BUILD)/netlist.spice: FORCE
@@ -48,30 +48,30 @@ $(BUILD)/%/.spiceinit: spiceinit
 	@mkdir -p $(@D)
 	cp $< $@
 
-$(BUILD)/loop/%/models.spice: review.py
+$(BUILD)/loop/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py header $* > $@
+	tclsh review.tcl header $* > $@
 
-$(BUILD)/mismatch/%/models.spice: review.py
+$(BUILD)/mismatch/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py header tt mismatch > $@
+	tclsh review.tcl header tt mismatch > $@
 
-$(BUILD)/%/models.spice: review.py
+$(BUILD)/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py header tt > $@
+	tclsh review.tcl header tt > $@
 
-$(BUILD)/mismatch/%/bandgap.cir: review.py $(BUILD)/netlist.spice
+$(BUILD)/mismatch/%/bandgap.cir: review.tcl $(BUILD)/netlist.spice
 	@mkdir -p $(@D)
-	python3 review.py netlist $(BUILD)/netlist.spice bandgap $(filter-out only_all,only_$*) > $@
+	tclsh review.tcl netlist $(BUILD)/netlist.spice bandgap $(filter-out only_all,only_$*) > $@
 
-$(BUILD)/mismatch/%/matched.spice: review.py $(BUILD)/netlist.spice
+$(BUILD)/mismatch/%/matched.spice: review.tcl $(BUILD)/netlist.spice
 	@mkdir -p $(@D)
 	if [ $* = all ]; then echo "* every device keeps its mismatch" > $@; \
-	else python3 review.py matched $(BUILD)/netlist.spice > $@; fi
+	else tclsh review.tcl matched $(BUILD)/netlist.spice > $@; fi
 
-$(BUILD)/%.cir: review.py $(BUILD)/netlist.spice
+$(BUILD)/%.cir: review.tcl $(BUILD)/netlist.spice
 	@mkdir -p $(@D)
-	python3 review.py netlist $(BUILD)/netlist.spice $(notdir $*) $(EDITS_$(notdir $*)) > $@
+	tclsh review.tcl netlist $(BUILD)/netlist.spice $(notdir $*) $(EDITS_$(notdir $*)) > $@
 
 # deck in its run directory, a log that names an error fails the run
 define simulate
