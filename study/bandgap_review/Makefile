@@ -6,6 +6,7 @@ NETLIST := $(abspath ../../build/netlist/bandgap.spice)
 SAMPLES := 300
 GROUPS := all pair amplifier core rest
 CORNERS := tt ss_cold ff_hot ff_hot_low ss_cold_high
+PROCESSES := tt ss ff sf fs
 
 # every ngspice run is single-threaded, so three jobs use three cores
 MAKEFLAGS += -j3
@@ -19,13 +20,16 @@ EDITS_bandgap_no_wells := no_wells
 EDITS_bandgap_offset := offset
 EDITS_bandgap_offset_no_m3 := offset no_m3
 EDITS_bandgap_split := split
+EDITS_bandgap_half_d2 := half_d2
 
 RESULTS := $(BUILD)/injection/injection.log \
 	$(BUILD)/startup/tempco.txt \
 	$(BUILD)/wells/wells.txt \
 	$(GROUPS:%=$(BUILD)/mismatch/%/vref.txt) \
 	$(BUILD)/offset/offset.log \
-	$(CORNERS:%=$(BUILD)/loop/%/loop.txt)
+	$(CORNERS:%=$(BUILD)/loop/%/loop.txt) \
+	$(PROCESSES:%=$(BUILD)/process/%/process.txt) \
+	$(BUILD)/ptat/ptat.txt
 
 .PHONY: all clean FORCE
 .DELETE_ON_ERROR:
@@ -49,6 +53,10 @@ $(BUILD)/%/.spiceinit: spiceinit
 	cp $< $@
 
 $(BUILD)/loop/%/models.spice: review.tcl
+	@mkdir -p $(@D)
+	tclsh review.tcl header $* > $@
+
+$(BUILD)/process/%/models.spice: review.tcl
 	@mkdir -p $(@D)
 	tclsh review.tcl header $* > $@
 
@@ -104,6 +112,16 @@ $(BUILD)/offset/offset.log: offset.spice $$(SETUP) \
 	$(simulate)
 
 $(BUILD)/loop/%/loop.txt: loop.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _split.cir)
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+$(BUILD)/process/%/process.txt: process.spice $$(SETUP) $$(@D)/bandgap.cir
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+$(BUILD)/ptat/ptat.txt: ptat.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _half_d2.cir)
 	rm -f $@
 	$(simulate)
 	@test -s $@

@@ -3,7 +3,7 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] .. tables.tcl]
 
 namespace eval review {
-    # hand figure of run 1, resistors in unit resistors
+    # hand figure of run 1, resistors in unit resistors, R0 can take a fraction
     variable r0_units 10
     variable r1_units 40
     variable r3_units 15
@@ -19,12 +19,17 @@ namespace eval review {
     # process, supply, temperature and passive corner
     variable corners {
         tt           {tt 1.8 27 {}}
+        ss           {ss 1.8 27 {}}
+        ff           {ff 1.8 27 {}}
+        sf           {sf 1.8 27 {}}
+        fs           {fs 1.8 27 {}}
         ss_cold      {ss 1.62 -40 high}
         ff_hot       {ff 1.98 125 low}
         ff_hot_low   {ff 1.62 125 high}
         ss_cold_high {ss 1.98 -40 low}
     }
     variable loop_corners {tt ss_cold ff_hot ff_hot_low ss_cold_high}
+    variable process_corners {tt ss ff sf fs}
 
     # mismatch groups by instance name, the rest holds every other instance
     variable groups {
@@ -61,6 +66,10 @@ namespace eval review {
         vref_no_start "without M3 and MK"
     }
     variable samples 300
+
+    # supplies of run 7 by instance suffix
+    variable supplies {low 1.62 nominal 1.8 high 1.98}
+    variable tempco_limit 60
 }
 
 proc review::fail {message} {
@@ -230,6 +239,38 @@ proc review::device_models {instances} {
     return [lsort -unique $models]
 }
 
+# mult and m of one instance halved, on its own line or on a continuation
+proc review::halve_units {name instance} {
+    upvar 1 $name instances
+    lassign [lindex $instances $instance] fields more
+    set counts {}
+    set lines [list $fields]
+    foreach line $more {
+        lappend lines [words $line]
+    }
+    set edited {}
+    foreach line $lines {
+        set words {}
+        foreach word $line {
+            if {[regexp {^(mult|m)=(\d+)$} $word -> key count]} {
+                dict set counts $key $count
+                if {$count % 2} {
+                    fail "[lindex $fields 0] has $word, an odd count"
+                }
+                set word $key=[expr {$count / 2}]
+            }
+            lappend words $word
+        }
+        lappend edited $words
+    }
+    if {![dict exists $counts mult] || ![dict exists $counts m]
+            || [dict get $counts mult] != [dict get $counts m]} {
+        fail "[lindex $fields 0] lacks equal mult and m"
+    }
+    lset instances $instance 0 [lindex $edited 0]
+    lset instances $instance 1 [lmap words [lrange $edited 1 end] {join $words " "}]
+}
+
 proc review::variant {path name edits} {
     variable groups
     variable group_titles
@@ -265,6 +306,9 @@ proc review::variant {path name edits} {
                 foreach member {MCX MLX} {
                     replace_node instances [lindex [find $instances $member] 0] 1 vg vgo
                 }
+            }
+            half_d2 {
+                halve_units instances [lindex [find $instances MD2] 0]
             }
             only_* {
                 set kept [string range $edit 5 end]
@@ -646,6 +690,11 @@ proc review::injection_report {build} {
     variable start_share
     variable output_ratio
     variable injected
+    foreach units [list $r1_units $r3_units] {
+        if {![string is entier -strict $units]} {
+            fail "R1, R2 and R3 are whole units, not $units"
+        }
+    }
     set names {vref_base vref_x vref_y shift_x shift_y vx vy m1 m2 m3 m4 unit_ohm}
     set value [figures [file join $build injection injection.log] $names]
 
@@ -929,12 +978,66 @@ proc review::loop_report {build} {
             "M - B pm (deg)"} $rows
 }
 
+# run 6, process corners
+
+proc review::process_report {build} {
+    variable process_corners
+    set rows {}
+    foreach corner $process_corners {
+        set path [file join $build process $corner process.txt]
+        set data [sweep $path]
+        set temperature [column $data temp-sweep $path]
+        set vref [column $data v(vref) $path]
+        operating $vref $path
+        set low [lsearch -exact -real $vref [tcl::mathfunc::min {*}$vref]]
+        set high [lsearch -exact -real $vref [tcl::mathfunc::max {*}$vref]]
+        set row [list $corner]
+        foreach point {-40 27 125} {
+            lappend row [format %.6f [interpolate $temperature $vref $point]]
+        }
+        lappend row [format %.0f [lindex $temperature $low]] [format %.0f [lindex $temperature $high]] \
+            [format %.2f [box $temperature $vref]]
+        lappend rows $row
+    }
+    table "Run 6, tempco at the process corners, 1.8 V, nominal resistors and capacitors" \
+        {corner "VREF -40 C (V)" "VREF 27 C (V)" "VREF 125 C (V)" "min at (C)" "max at (C)" \
+            "box (ppm/C)"} $rows
+}
+
+# run 7, PTAT ratio
+
+proc review::ptat_report {build} {
+    variable supplies
+    variable tempco_limit
+    set path [file join $build ptat ptat.txt]
+    set data [sweep $path]
+    set temperature [column $data temp-sweep $path]
+    set rows {}
+    dict for {name supply} $supplies {
+        set row [list [format %.2f $supply]]
+        foreach variant {full half} {
+            set vref [column $data v(vref_${variant}_$name) $path]
+            operating $vref $path
+            set coefficient($variant) [box $temperature $vref]
+            lappend row [format %.6f [interpolate $temperature $vref 27]] \
+                [format %.2f $coefficient($variant)]
+        }
+        lappend row [expr {$coefficient(half) > $tempco_limit ? "yes" : "no"}]
+        lappend rows $row
+    }
+    table "Run 7, tempco with D2 at 24 and at 12 of its units, tt" \
+        [list "VDD (V)" "VREF 27 C, 24 (V)" "box, 24 (ppm/C)" "VREF 27 C, 12 (V)" \
+            "box, 12 (ppm/C)" "12 above $tempco_limit ppm/C"] $rows
+}
+
 proc review::report {build} {
     injection_report $build
     startup_report $build
     wells_report $build
     mismatch_report $build
     loop_report $build
+    process_report $build
+    ptat_report $build
 }
 
 proc review::main {arguments} {
