@@ -6,9 +6,10 @@ NETLIST := $(abspath ../../build/netlist/bandgap.spice)
 SAMPLES := 300
 GROUPS := all pair amplifier core rest
 CORNERS := tt ss_cold ff_hot ff_hot_low ss_cold_high
+PROCESSES := tt ss ff sf fs
 
-# every ngspice run is single-threaded, so four jobs use four cores
-MAKEFLAGS += -j4
+# every ngspice run is single-threaded, so three jobs use three cores
+MAKEFLAGS += -j3
 
 # edits of each netlist variant, named after its subcircuit
 EDITS_bandgap :=
@@ -19,13 +20,16 @@ EDITS_bandgap_no_wells := no_wells
 EDITS_bandgap_offset := offset
 EDITS_bandgap_offset_no_m3 := offset no_m3
 EDITS_bandgap_split := split
+EDITS_bandgap_half_d2 := half_d2
 
 RESULTS := $(BUILD)/injection/injection.log \
 	$(BUILD)/startup/tempco.txt \
 	$(BUILD)/wells/wells.txt \
 	$(GROUPS:%=$(BUILD)/mismatch/%/vref.txt) \
 	$(BUILD)/offset/offset.log \
-	$(CORNERS:%=$(BUILD)/loop/%/loop.txt)
+	$(CORNERS:%=$(BUILD)/loop/%/loop.txt) \
+	$(PROCESSES:%=$(BUILD)/process/%/process.txt) \
+	$(BUILD)/ptat/ptat.txt
 
 .PHONY: all clean FORCE
 .DELETE_ON_ERROR:
@@ -34,8 +38,8 @@ RESULTS := $(BUILD)/injection/injection.log \
 all: $(BUILD)/tables.txt
 	@cat $<
 
-$(BUILD)/tables.txt: review.py ../tables.py $(BUILD)/netlist.spice $(RESULTS)
-	python3 review.py report $(BUILD) > $@
+$(BUILD)/tables.txt: review.tcl ../tables.tcl $(BUILD)/netlist.spice $(RESULTS)
+	tclsh review.tcl report $(BUILD) > $@
 
 # the copy keeps its date while the schematic is unchanged
 $(BUILD)/netlist.spice: FORCE
@@ -48,30 +52,34 @@ $(BUILD)/%/.spiceinit: spiceinit
 	@mkdir -p $(@D)
 	cp $< $@
 
-$(BUILD)/loop/%/models.spice: review.py
+$(BUILD)/loop/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py header $* > $@
+	tclsh review.tcl header $* > $@
 
-$(BUILD)/mismatch/%/models.spice: review.py
+$(BUILD)/process/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py header tt mismatch > $@
+	tclsh review.tcl header $* > $@
 
-$(BUILD)/%/models.spice: review.py
+$(BUILD)/mismatch/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py header tt > $@
+	tclsh review.tcl header tt mismatch > $@
 
-$(BUILD)/mismatch/%/bandgap.cir: review.py $(BUILD)/netlist.spice
+$(BUILD)/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py netlist $(BUILD)/netlist.spice bandgap $(filter-out only_all,only_$*) > $@
+	tclsh review.tcl header tt > $@
 
-$(BUILD)/mismatch/%/matched.spice: review.py $(BUILD)/netlist.spice
+$(BUILD)/mismatch/%/bandgap.cir: review.tcl $(BUILD)/netlist.spice
+	@mkdir -p $(@D)
+	tclsh review.tcl netlist $(BUILD)/netlist.spice bandgap $(filter-out only_all,only_$*) > $@
+
+$(BUILD)/mismatch/%/matched.spice: review.tcl $(BUILD)/netlist.spice
 	@mkdir -p $(@D)
 	if [ $* = all ]; then echo "* every device keeps its mismatch" > $@; \
-	else python3 review.py matched $(BUILD)/netlist.spice > $@; fi
+	else tclsh review.tcl matched $(BUILD)/netlist.spice > $@; fi
 
-$(BUILD)/%.cir: review.py $(BUILD)/netlist.spice
+$(BUILD)/%.cir: review.tcl $(BUILD)/netlist.spice
 	@mkdir -p $(@D)
-	python3 review.py netlist $(BUILD)/netlist.spice $(notdir $*) $(EDITS_$(notdir $*)) > $@
+	tclsh review.tcl netlist $(BUILD)/netlist.spice $(notdir $*) $(EDITS_$(notdir $*)) > $@
 
 # deck in its run directory, a log that names an error fails the run
 define simulate
@@ -104,6 +112,16 @@ $(BUILD)/offset/offset.log: offset.spice $$(SETUP) \
 	$(simulate)
 
 $(BUILD)/loop/%/loop.txt: loop.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _split.cir)
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+$(BUILD)/process/%/process.txt: process.spice $$(SETUP) $$(@D)/bandgap.cir
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+$(BUILD)/ptat/ptat.txt: ptat.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _half_d2.cir)
 	rm -f $@
 	$(simulate)
 	@test -s $@
