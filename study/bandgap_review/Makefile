@@ -22,6 +22,11 @@ EDITS_bandgap_offset_no_m3 := offset no_m3
 EDITS_bandgap_split := split
 EDITS_bandgap_half_d2 := half_d2
 
+# trim points of run 8, R1 = R2 units and R0T bank size, 0 for no bank
+TRIMS := 40_0 40_4 40_5 40_6 39_0 39_20 39_40
+$(foreach trim,$(TRIMS),$(eval EDITS_bandgap_r1_$(subst _,_bank_,$(trim)) := \
+	r1_$(word 1,$(subst _, ,$(trim))) bank_$(word 2,$(subst _, ,$(trim)))))
+
 RESULTS := $(BUILD)/injection/injection.log \
 	$(BUILD)/startup/tempco.txt \
 	$(BUILD)/wells/wells.txt \
@@ -29,7 +34,8 @@ RESULTS := $(BUILD)/injection/injection.log \
 	$(BUILD)/offset/offset.log \
 	$(CORNERS:%=$(BUILD)/loop/%/loop.txt) \
 	$(PROCESSES:%=$(BUILD)/process/%/process.txt) \
-	$(BUILD)/ptat/ptat.txt
+	$(BUILD)/ptat/ptat.txt \
+	$(BUILD)/trim/trim.txt
 
 .PHONY: all clean FORCE
 .DELETE_ON_ERROR:
@@ -122,6 +128,12 @@ $(BUILD)/process/%/process.txt: process.spice $$(SETUP) $$(@D)/bandgap.cir
 	@test -s $@
 
 $(BUILD)/ptat/ptat.txt: ptat.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _half_d2.cir)
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+$(BUILD)/trim/trim.txt: trim.spice $$(SETUP) \
+		$$(foreach trim,$(TRIMS),$$(@D)/bandgap_r1_$$(subst _,_bank_,$$(trim)).cir)
 	rm -f $@
 	$(simulate)
 	@test -s $@

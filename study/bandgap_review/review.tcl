@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] .. tables.tcl]
 
 namespace eval review {
     # hand figure of run 1, resistors in unit resistors, R0 can take a fraction
-    variable r0_units 10
+    variable r0_units 10.2
     variable r1_units 40
     variable r3_units 15
     variable slope_per_decade 71.8e-3
@@ -31,11 +31,14 @@ namespace eval review {
     variable loop_corners {tt ss_cold ff_hot ff_hot_low ss_cold_high}
     variable process_corners {tt ss ff sf fs}
 
+    # trim points of run 8, R1 = R2 in units and the R0T bank, 0 for none
+    variable trims {{40 0} {40 4} {40 5} {40 6} {39 0} {39 20} {39 40}}
+
     # mismatch groups by instance name, the rest holds every other instance
     variable groups {
         pair {MPX MPY}
         amplifier {MFX MFY MCX MCY MLX MLY RSFX RSFY RLX RLY}
-        core {M1 M2 M3 M4 MI RS1 RS2 RS4 RSI R0 R1 R2 R3 MD1 MD2 MDX}
+        core {M1 M2 M3 M4 MI RS1 RS2 RS4 RSI R0 R0T R1 R2 R3 MD1 MD2 MDX}
     }
     variable group_titles {
         pair "input pair"
@@ -205,6 +208,14 @@ proc review::find {instances name} {
     return $found
 }
 
+proc review::exact {instances name} {
+    set index [lsearch -exact -index {0 0} $instances $name]
+    if {$index < 0} {
+        fail "no instance $name in the netlist"
+    }
+    return $index
+}
+
 proc review::replace_node {name index position old new} {
     upvar 1 $name instances
     set fields [lindex $instances $index 0]
@@ -271,6 +282,63 @@ proc review::halve_units {name instance} {
     lset instances $instance 1 [lmap words [lrange $edited 1 end] {join $words " "}]
 }
 
+proc review::count_of {edit} {
+    if {![regexp {^[a-z0-9]+_(\d+)$} $edit -> count]} {
+        fail "no unit count in edit $edit"
+    }
+    return [scan $count %d]
+}
+
+# R0T as a bank of count parallel units, bypassed for 0
+proc review::trim_bank {instances count} {
+    set bank [find $instances R0T]
+    set unit [lindex $instances [lindex $bank 0] 0]
+    if {[lrange $unit 1 2] ne {d2 r0t}} {
+        fail "[lindex $unit 0] is not across d2 and r0t"
+    }
+    set kept {}
+    foreach item $instances {
+        if {[base_name [lindex $item 0]] ne "R0T"} {
+            lappend kept $item
+        }
+    }
+    if {$count == 0} {
+        replace_node kept [exact $kept {XR0[0]}] 1 r0t d2
+        return $kept
+    }
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        lappend kept [list [lreplace $unit 0 0 XR0T\[$k\]] {}]
+    }
+    return $kept
+}
+
+# R1 and R2 shortened to count units from their VSS end
+proc review::trim_r1 {instances count} {
+    foreach name {R1 R2} {
+        set chain [find $instances $name]
+        set units [llength $chain]
+        if {$count < 1 || $count > $units} {
+            fail "$name has $units units and cannot be cut to $count"
+        }
+        set drop [expr {$units - $count}]
+        set kept {}
+        foreach item $instances {
+            set fields [lindex $item 0]
+            if {[base_name $fields] eq $name
+                    && [scan [regsub {^.*\[(\d+)\]$} [lindex $fields 0] {\1}] %d] < $drop} {
+                continue
+            }
+            lappend kept $item
+        }
+        set instances $kept
+        if {$drop} {
+            set node [string tolower $name]_\[[expr {$units - $drop}]\]
+            replace_node instances [exact $instances X$name\[$drop\]] 1 $node VSS
+        }
+    }
+    return $instances
+}
+
 proc review::variant {path name edits} {
     variable groups
     variable group_titles
@@ -309,6 +377,12 @@ proc review::variant {path name edits} {
             }
             half_d2 {
                 halve_units instances [lindex [find $instances MD2] 0]
+            }
+            bank_* {
+                set instances [trim_bank $instances [count_of $edit]]
+            }
+            r1_* {
+                set instances [trim_r1 $instances [count_of $edit]]
             }
             only_* {
                 set kept [string range $edit 5 end]
@@ -1030,6 +1104,39 @@ proc review::ptat_report {build} {
             "box, 12 (ppm/C)" "12 above $tempco_limit ppm/C"] $rows
 }
 
+# run 8, trim points
+
+proc review::trim_report {build} {
+    variable trims
+    set path [file join $build trim trim.txt]
+    set data [sweep $path]
+    set temperature [column $data temp-sweep $path]
+    set points {}
+    foreach trim $trims {
+        lassign $trim r1 bank
+        set r0 [expr {$bank ? 10.0 + 1.0 / $bank : 10.0}]
+        set vref [column $data v(vref_${r1}_$bank) $path]
+        operating $vref $path
+        lappend points [list [expr {$r1 / $r0}] $r1 $bank $r0 \
+            [interpolate $temperature $vref 27] [box $temperature $vref]]
+    }
+    set rows {}
+    set previous {}
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point ratio r1 bank r0 vref coefficient
+        set step ""
+        if {$previous ne ""} {
+            set step [format %.2f [expr {($ratio / $previous - 1) * 100}]]
+        }
+        set previous $ratio
+        lappend rows [list $r1 [expr {$bank ? $bank : "none"}] [format %.3f $r0] \
+            [format %.4f $ratio] $step [format %.6f $vref] [format %.2f $coefficient]]
+    }
+    table "Run 8, trim points of R1 and the R0T bank, tt, 1.8 V, R0 of 10 units plus the bank" \
+        {"R1 = R2 (units)" "R0T bank" "R0 (units)" "R1 / R0" "step (%)" "VREF 27 C (V)" \
+            "box (ppm/C)"} $rows
+}
+
 proc review::report {build} {
     injection_report $build
     startup_report $build
@@ -1038,6 +1145,7 @@ proc review::report {build} {
     loop_report $build
     process_report $build
     ptat_report $build
+    trim_report $build
 }
 
 proc review::main {arguments} {
