@@ -56,7 +56,7 @@ contacted diffusion of 0.29 um (as = ad = 5.8 um², ps = pd = 40.58 um).
      - the chosen core without and with ps2dn diodes of three well plans
      - operating point per temperature
 
-The search and well decks are written by ``study.py``. In each core the
+The search and well decks are written by ``study.tcl``. In each core the
 amplifier is a VCVS with a gain of 1e6 that drives three current sources of
 1 uA/V into X, Y and the output, the last one scaled by 6 as M4. R3 is a
 chain of 7 units, which puts VREF near 0.6 V. A behavioural source injects

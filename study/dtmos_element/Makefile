@@ -18,8 +18,8 @@ RESULTS := $(foreach corner,$(CORNERS),$(DECKS:%=$(BUILD)/$(corner)/%.txt)) \
 all: $(BUILD)/tables.txt
 	@cat $<
 
-$(BUILD)/tables.txt: study.py ../tables.py $(BUILD)/unit.txt $(RESULTS)
-	python3 study.py report $(BUILD) > $@
+$(BUILD)/tables.txt: study.tcl ../tables.tcl $(BUILD)/unit.txt $(RESULTS)
+	tclsh study.tcl report $(BUILD) > $@
 
 $(BUILD)/unit.txt: unit.tcl ../../magic/snerra.tcl $(wildcard ../../magic/snerra/*.tcl)
 	@mkdir -p $(BUILD)/magic
@@ -37,13 +37,13 @@ $(BUILD)/%.spice: $$(@F)
 	@mkdir -p $(@D)
 	cp $< $@
 
-$(BUILD)/tt/search_%/search.spice: study.py
+$(BUILD)/tt/search_%/search.spice: study.tcl
 	@mkdir -p $(@D)
-	python3 study.py search $* > $@
+	tclsh study.tcl search $* > $@
 
-$(BUILD)/%/wells.spice: study.py $(BUILD)/unit.txt
+$(BUILD)/%/wells.spice: study.tcl $(BUILD)/unit.txt
 	@mkdir -p $(@D)
-	python3 study.py wells $(BUILD) > $@
+	tclsh study.tcl wells $(BUILD) > $@
 
 # wrdata appends at every temperature, so an old table is removed first
 $(BUILD)/%.txt: $(BUILD)/%.spice $(BUILD)/$$(dir $$*)models.spice
