@@ -1,14 +1,16 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+FET_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice
 BUILD := $(abspath ../../build/study/dtmos_element)
 MAGIC := magic -dnull -noconsole -rcfile $(abspath ../../magic/magicrc)
 
 CORNERS := tt ss ff
-DECKS := junction element slope difference wells
+DECKS := junction element slope difference wells source
+UNITS := separate shared
 SEARCH := 8 9 10 11 12 13
-RESULTS := $(foreach corner,$(CORNERS),$(DECKS:%=$(BUILD)/$(corner)/%.txt)) \
-	$(SEARCH:%=$(BUILD)/tt/search_%/search.txt)
+SEARCHES := $(foreach unit,$(UNITS),$(SEARCH:%=$(BUILD)/tt/search_$(unit)_%/search.txt))
+RESULTS := $(foreach corner,$(CORNERS),$(DECKS:%=$(BUILD)/$(corner)/%.txt)) $(SEARCHES)
 
 .PHONY: all clean
 .DELETE_ON_ERROR:
@@ -18,7 +20,7 @@ RESULTS := $(foreach corner,$(CORNERS),$(DECKS:%=$(BUILD)/$(corner)/%.txt)) \
 all: $(BUILD)/tables.txt
 	@cat $<
 
-$(BUILD)/tables.txt: study.tcl ../tables.tcl $(BUILD)/unit.txt $(RESULTS)
+$(BUILD)/tables.txt: study.tcl ../tables.tcl $(FET_MODELS) $(BUILD)/unit.txt $(RESULTS)
 	tclsh study.tcl report $(BUILD) > $@
 
 $(BUILD)/unit.txt: unit.tcl ../../magic/snerra.tcl $(wildcard ../../magic/snerra/*.tcl)
@@ -39,11 +41,16 @@ $(BUILD)/%.spice: $$(@F)
 
 $(BUILD)/tt/search_%/search.spice: study.tcl
 	@mkdir -p $(@D)
-	tclsh study.tcl search $* > $@
+	tclsh study.tcl search $(subst _, ,$*) > $@
 
-$(BUILD)/%/wells.spice: study.tcl $(BUILD)/unit.txt
+# the core resistors of these decks come from the tt search
+$(BUILD)/%/wells.spice: study.tcl $(BUILD)/unit.txt $(SEARCHES)
 	@mkdir -p $(@D)
 	tclsh study.tcl wells $(BUILD) > $@
+
+$(BUILD)/%/source.spice: study.tcl $(SEARCHES)
+	@mkdir -p $(@D)
+	tclsh study.tcl source $(BUILD) > $@
 
 # wrdata appends at every temperature, so an old table is removed first
 $(BUILD)/%.txt: $(BUILD)/%.spice $(BUILD)/$$(dir $$*)models.spice

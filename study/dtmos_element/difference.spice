@@ -59,6 +59,15 @@ iw10_0p11_n8 0 w10_0p11_n8 {0.11u/8}
 xw10_0p11_n8 w10_0p11_n8 w10_0p11_n8 0 w10_0p11_n8 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1
 iw10_0p11_n12 0 w10_0p11_n12 {0.11u/12}
 xw10_0p11_n12 w10_0p11_n12 w10_0p11_n12 0 w10_0p11_n12 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1
+* node s20_<i>_n<n> is a shared-source unit of two fingers of w = 10 um
+is20_0p11_n1 0 s20_0p11_n1 0.11u
+xs20_0p11_n1 s20_0p11_n1 s20_0p11_n1 0 s20_0p11_n1 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 mult=1
+is20_0p11_n6 0 s20_0p11_n6 {0.11u/6}
+xs20_0p11_n6 s20_0p11_n6 s20_0p11_n6 0 s20_0p11_n6 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 mult=1
+is20_0p11_n8 0 s20_0p11_n8 {0.11u/8}
+xs20_0p11_n8 s20_0p11_n8 s20_0p11_n8 0 s20_0p11_n8 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 mult=1
+is20_0p11_n12 0 s20_0p11_n12 {0.11u/12}
+xs20_0p11_n12 s20_0p11_n12 s20_0p11_n12 0 s20_0p11_n12 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 mult=1
 
 .control
 set wr_singlescale
@@ -68,7 +77,7 @@ foreach temperature -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 4
   option temp=$temperature
   op
   let temperature = $temperature
-  wrdata difference.txt temperature v(w20_0p05_n1) v(w20_0p05_n6) v(w20_0p05_n8) v(w20_0p05_n12) v(w20_0p0825_n1) v(w20_0p0825_n6) v(w20_0p0825_n8) v(w20_0p0825_n12) v(w20_0p11_n1) v(w20_0p11_n6) v(w20_0p11_n8) v(w20_0p11_n12) v(w20_0p165_n1) v(w20_0p165_n6) v(w20_0p165_n8) v(w20_0p165_n12) v(w20_0p2_n1) v(w20_0p2_n6) v(w20_0p2_n8) v(w20_0p2_n12) v(w10_0p055_n1) v(w10_0p055_n6) v(w10_0p055_n8) v(w10_0p055_n12) v(w10_0p11_n1) v(w10_0p11_n6) v(w10_0p11_n8) v(w10_0p11_n12)
+  wrdata difference.txt temperature v(w20_0p05_n1) v(w20_0p05_n6) v(w20_0p05_n8) v(w20_0p05_n12) v(w20_0p0825_n1) v(w20_0p0825_n6) v(w20_0p0825_n8) v(w20_0p0825_n12) v(w20_0p11_n1) v(w20_0p11_n6) v(w20_0p11_n8) v(w20_0p11_n12) v(w20_0p165_n1) v(w20_0p165_n6) v(w20_0p165_n8) v(w20_0p165_n12) v(w20_0p2_n1) v(w20_0p2_n6) v(w20_0p2_n8) v(w20_0p2_n12) v(w10_0p055_n1) v(w10_0p055_n6) v(w10_0p055_n8) v(w10_0p055_n12) v(w10_0p11_n1) v(w10_0p11_n6) v(w10_0p11_n8) v(w10_0p11_n12) v(s20_0p11_n1) v(s20_0p11_n6) v(s20_0p11_n8) v(s20_0p11_n12)
   unset wr_vecnames
 end
 .endc
