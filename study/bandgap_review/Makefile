@@ -17,6 +17,7 @@ EDITS_bandgap_no_m3 := no_m3
 EDITS_bandgap_no_mk := no_mk
 EDITS_bandgap_no_start := no_m3 no_mk
 EDITS_bandgap_no_wells := no_wells
+EDITS_bandgap_row_wells := row_wells
 EDITS_bandgap_offset := offset
 EDITS_bandgap_offset_no_m3 := offset no_m3
 EDITS_bandgap_split := split
@@ -108,7 +109,7 @@ $(BUILD)/startup/tempco.txt: tempco.spice $$(SETUP) \
 	$(simulate)
 	@test -s $@
 
-$(BUILD)/wells/wells.txt: wells.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _no_wells.cir)
+$(BUILD)/wells/wells.txt: wells.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _no_wells.cir _row_wells.cir)
 	rm -f $@
 	$(simulate)
 	@test -s $@

@@ -31,6 +31,9 @@ namespace eval review {
     variable loop_corners {tt ss_cold ff_hot ff_hot_low ss_cold_high}
     variable process_corners {tt ss ff sf fs}
 
+    # deep n-well per node of the plan with each well in one row of 12 units
+    variable row_plan {1265.45 228.08}
+
     # trim points of run 8, R1 = R2 in units and the R0T bank, 0 for none
     variable trims {{40 0} {40 4} {40 5} {40 6} {39 0} {39 20} {39 40}}
 
@@ -377,6 +380,20 @@ proc review::variant {path name edits} {
             }
             half_d2 {
                 halve_units instances [lindex [find $instances MD2] 0]
+            }
+            row_wells {
+                variable row_plan
+                foreach member {DW1 DW2} {
+                    set index [lindex [find $instances $member] 0]
+                    set fields [lindex $instances $index 0]
+                    set sizes [lsearch -all -regexp $fields {^(area|perim)=}]
+                    if {[llength $sizes] != 2} {
+                        fail "[lindex $fields 0] lacks area and perim"
+                    }
+                    lassign $row_plan area perimeter
+                    lset instances $index 0 [lindex $sizes 0] area=$area
+                    lset instances $index 0 [lindex $sizes 1] perim=$perimeter
+                }
             }
             bank_* {
                 set instances [trim_bank $instances [count_of $edit]]
@@ -878,24 +895,30 @@ proc review::wells_report {build} {
     set data [sweep $path]
     set temperature [column $data temp-sweep $path]
     set rows {}
-    foreach {name title} {vref_with "with DW1, DW2" vref_without without} {
+    variable row_plan
+    foreach {name title} [list vref_with "with DW1, DW2" \
+            vref_row "with wells in one row, [join $row_plan { um2, }] um" vref_without without] {
         set vref [column $data v($name) $path]
         operating $vref $path
         lappend rows [list $title [format %.6f [interpolate $temperature $vref 27]] \
             [format %.6f [interpolate $temperature $vref 125]] \
             [format %.2f [box $temperature $vref]]]
     }
-    set difference [lmap with [column $data v(vref_with) $path] \
-        without [column $data v(vref_without) $path] {expr {$with - $without}}]
-    set difference [interpolate $temperature $difference 125]
+    set without [column $data v(vref_without) $path]
+    foreach variant {with row} {
+        set difference($variant) [interpolate $temperature \
+            [lmap vref [column $data v(vref_$variant) $path] base $without {expr {$vref - $base}}] 125]
+    }
     table "Run 3, tempco with and without the ps2dn diodes, tt, 1.8 V, gmin 1e-21, reltol 1e-6" \
         {variant "VREF 27 C (V)" "VREF 125 C (V)" "box (ppm/C)"} $rows
     set diode {dsky130_fd_pr__model__parasitic__diode_ps2dn[id]}
     set leak_x [expr {-[interpolate $temperature [column $data @d.xwith.xdw1.$diode $path] 125]}]
     set leak_d2 [expr {-[interpolate $temperature [column $data @d.xwith.xdw2.$diode $path] 125]}]
     table "Run 3, difference and diode leakage at 125 C" \
-        {"with - without (mV)" "limit (mV)" "DW1 on X (nA)" "DW2 on D2 node (nA)" "DW2 / DW1"} \
-        [list [list [format %+.3f [expr {$difference * 1e3}]] 0.5 \
+        {"with - without (mV)" "one row - without (mV)" "limit (mV)" "DW1 on X (nA)" \
+            "DW2 on D2 node (nA)" "DW2 / DW1"} \
+        [list [list [format %+.3f [expr {$difference(with) * 1e3}]] \
+            [format %+.3f [expr {$difference(row) * 1e3}]] 0.5 \
             [format %.3f [expr {$leak_x * 1e9}]] [format %.3f [expr {$leak_d2 * 1e9}]] \
             [format %.3f [expr {$leak_d2 / $leak_x}]]]]
 }
@@ -1170,4 +1193,7 @@ proc review::main {arguments} {
     }
 }
 
-review::main $argv
+# tests source the procedures without running a command
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    review::main $argv
+}

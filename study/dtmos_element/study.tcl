@@ -206,9 +206,9 @@ proc node_wells {footprint} {
     set smaller [well 8 $footprint]
     set stacked [well $::well_positions $footprint 2]
     return [dict create \
-        equal [dict create x [list $slot $slot] d2 [list $slot $slot]] \
+        row [dict create x [list $slot $slot] d2 [list $slot $slot]] \
         smaller [dict create x [list $smaller $smaller] d2 [list $slot $slot]] \
-        rows [dict create x [list $stacked $stacked] d2 [list $stacked $stacked]]]
+        stacked [dict create x [list $stacked $stacked] d2 [list $stacked $stacked]]]
 }
 
 proc area_perimeter {wells} {
@@ -877,7 +877,7 @@ proc report_wells {build footprints} {
         {plan node {wells (um)} {area um2} {perimeter um}} $rows
     set slot [well $::well_positions $footprint]
     set stacked [well $::well_positions $footprint 2]
-    foreach {plan size} [list equal $slot rows $stacked] {
+    foreach {plan size} [list row $slot stacked $stacked] {
         puts [format "%s plan, array of four wells: %.2f um by %.2f um" $plan \
             [expr {4 * [lindex $size 0] + 3 * $::dnwell_spacing}] [lindex $size 1]]
     }
