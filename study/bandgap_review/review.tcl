@@ -681,7 +681,7 @@ proc review::interpolate {abscissae values point} {
     if {$j == $last || [lindex $abscissae $j] == $point} {
         return [lindex $values $j]
     }
-    set slope [expr {([lindex $values $j+1] - [lindex $values $j])
+    set slope [expr {double([lindex $values $j+1] - [lindex $values $j])
         / ([lindex $abscissae $j+1] - [lindex $abscissae $j])}]
     return [expr {$slope * ($point - [lindex $abscissae $j]) + [lindex $values $j]}]
 }
@@ -696,7 +696,7 @@ proc review::operating {values path} {
     set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
     if {$low < 0.5 || $high > 0.9} {
-        fail [format "%s: VREF from %.3f to %.3f V, not at its operating point" $path $low $high]
+        fail [format "%s: VREF from %.4f to %.4f V, not at its operating point" $path $low $high]
     }
 }
 
