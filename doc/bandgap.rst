@@ -54,8 +54,126 @@ raises ``vg``. The amplifier has its own bias, a high_po resistor of about
 is a tap on that resistor about 0.2 V above the diode's gate.
 
 The loop is compensated by CC (2 pF from ``vg`` to VDD), half the 4 pF of
-the plan. The phase margin stays above 68 ° with 2 pF, and the smaller
+the plan. The phase margin stays above 67 ° with 2 pF, and the smaller
 capacitor shortens the settling of the loop after the kick.
+
+Temperature coefficient
+-----------------------
+
+The source of each element unit is forward biased against its p-well by
+the element voltage, so the source junction conducts beside the channel.
+Its emission coefficient (njs = 1.29) is above the element's effective
+slope factor (about 1.21), so its share grows with temperature and is
+larger in the low-density D2. With one finger of w = 20 um and its own
+source diffusion, the junction carried 30 % of D1's current and 35 % of
+D2's at 125 °C, VREF fell by 6 mV from 75 to 125 °C, and the box
+coefficient at tt was 52.9 ppm/°C. The shared source of the present unit
+has half the area and almost none of the sidewall that conducts in the
+kit's model, which cuts the saturation current to 0.29 of the old unit and
+the share at 125 °C to 11 % in D1 and 13 % in D2 (*DTMOS element study*,
+source junction). The extracted netlist must give each finger its share of
+the shared source, because the model gives a finger with as = 0 and ps = 0
+a fixed saturation current that does not follow temperature.
+
+The best R1 / R0 falls between whole unit counts of R0, so R0 is 10 units
+in series with R0T, a bank of parallel units. A bank of m units adds 1/m of
+a unit to R0. With R1 = R2 of 38 to 41 units and a bank of 4 to 25 units,
+or none, every R1 / R0 from 3.80 to 4.10 lies within 0.5 % of a reachable
+point. Every core resistor uses the same unit, so the ratios hold over
+temperature and at every resistor corner, and the bank adds body area to R0
+rather than taking any from it. The table gives the trim points next to the
+best at tt and 1.8 V (``make -C study/bandgap_review``, run 8, at commit
+d7fe234).
+
+.. list-table::
+   :header-rows: 1
+
+   * - R1 = R2
+     - R0T bank
+     - R1 / R0
+     - Step
+     - VREF at 27 °C
+     - Box coefficient
+   * - 39
+     - 20
+     - 3.8806
+     -
+     - 0.7040 V
+     - 26.47 ppm/°C
+   * - 39
+     - 40
+     - 3.8903
+     - 0.25 %
+     - 0.7048 V
+     - 25.11 ppm/°C
+   * - 39
+     - none
+     - 3.9000
+     - 0.25 %
+     - 0.7057 V
+     - 23.81 ppm/°C
+   * - 40
+     - 4
+     - 3.9024
+     - 0.06 %
+     - 0.6871 V
+     - 25.20 ppm/°C
+   * - 40
+     - 5
+     - 3.9216
+     - 0.49 %
+     - 0.6888 V
+     - 24.60 ppm/°C
+   * - 40
+     - 6
+     - 3.9344
+     - 0.33 %
+     - 0.6899 V
+     - 28.16 ppm/°C
+   * - 40
+     - none
+     - 4.0000
+     - 1.67 %
+     - 0.6955 V
+     - 47.38 ppm/°C
+
+The schematic takes R1 = R2 of 40 units and a bank of 5 units. R1 = R2 of
+39 units with no bank reads 0.8 ppm/°C lower at tt, but it takes a unit of
+body area from R1 and from R2 and leaves no bank for a later trim, so it
+was not taken. The project holds the coefficient with a goal of
+30 ppm/°C at tt in ``signoff/bandgap.toml``.
+
+The coefficient at the other process corners is not a row of the
+specification. At 1.8 V with nominal resistors and capacitors it reads as
+follows (``make -C study/bandgap_review``, run 6, at commit 569dee3 for the
+separate-source unit with R0 of 10 and R1 of 40 units, and at commit
+d7fe234 for the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Separate-source units
+     - Shared-source units, trimmed
+   * - tt
+     - 52.89 ppm/°C
+     - 24.60 ppm/°C
+   * - ss
+     - 61.52 ppm/°C
+     - 31.20 ppm/°C
+   * - ff
+     - 48.05 ppm/°C
+     - 25.12 ppm/°C
+   * - sf
+     - 45.67 ppm/°C
+     - 26.12 ppm/°C
+   * - fs
+     - 71.69 ppm/°C
+     - 31.77 ppm/°C
+
+With D2 drawn as 12 of its 24 units, the planted fault of the PTAT ratio,
+the box coefficient at tt reads 583 to 584 ppm/°C at 1.62, 1.8 and 1.98 V
+(run 7 at the same commit), far over the specification's 60 ppm/°C.
 
 Start-up
 --------
@@ -67,8 +185,8 @@ the kick device MK (an nfet_01v8 behind the inverter MKP, MKN) pulls ``vg``
 down. MS has no source resistor, so it outruns the sink well before the
 mirrors reach their operating current, and ``k`` then rises close to VDD,
 which turns MK fully off. Removing MK from the schematic moves VREF by at
-most 14 uV from -40 to 125 °C at tt (``make -C study/bandgap_review`` at
-commit 08e7f9a). MK acts on ``vg`` only, and no current that follows VDD
+most 13 uV from -40 to 125 °C at tt (``make -C study/bandgap_review`` at
+commit d7fe234). MK acts on ``vg`` only, and no current that follows VDD
 reaches X or Y. The start-up bench and the crossing analysis belong to the
 next stage of the work.
 
@@ -209,7 +327,7 @@ Results
 -------
 
 The rows of the specification were run with ``signoff run
-signoff/bandgap.toml`` at commit 08e7f9a, which holds the schematic to each
+signoff/bandgap.toml`` at commit 6782d74, which holds the schematic to each
 row at every corner of the locked limits (``ROW/schematic``). The other
 figures come from ``signoff sim signoff/bandgap.toml BENCH`` at the same
 commit, over the five corners and, where the row asks for it, at -40, 27 and
@@ -226,48 +344,48 @@ figure has no limit.
      - Limit
      - Bench
    * - box coefficient
-     - 52.9 ppm/°C
-     - 53.1 ppm/°C at 1.62 V
-     - 60 ppm/°C
+     - 24.60 ppm/°C
+     - 24.78 ppm/°C at 1.98 V
+     - 60 ppm/°C, goal 30 ppm/°C
      - tempco, tt only
    * - line sensitivity
-     - 0.83 mV/V
-     - 1.36 mV/V, ff_hot, 125 °C
+     - 0.81 mV/V
+     - 1.34 mV/V, ff_hot, 125 °C
      - 5 mV/V
      - line
    * - supply current
-     - 8.16 uA
-     - 10.52 uA, ss_cold_high, -40 °C
+     - 8.12 uA
+     - 10.48 uA, ss_cold_high, -40 °C
      - 30 uA
      - supply
    * - VREF sigma / mean
-     - 0.76 %
+     - 0.63 %
      - 30 samples at tt
      - 1 %
      - dc
    * - phase margin
-     - 72.5 °
-     - 68.0 °, ss_cold_high
+     - 72.2 °
+     - 67.7 °, ss_cold_high
      - 45 °
      - loop
    * - VREF
-     - 0.695 V
-     - 0.669 V (ff_hot_low, 125 °C) to 0.717 V (ss_cold_high, 27 °C)
+     - 0.689 V
+     - 0.664 V (ff_hot_low, 125 °C) to 0.712 V (ss_cold_high, 125 °C)
      -
      - line
    * - IREF into 0.6 V
      - 0.81 uA
-     - 0.800 to 0.825 uA over the 30 samples at tt
+     - 0.797 to 0.818 uA over the 30 samples at tt
      -
      - dc
    * - loop crossover, DC loop gain
-     - 74 kHz, 58.0 dB
-     - 43 to 123 kHz, 52.0 dB at ff_hot
+     - 75 kHz, 58.0 dB
+     - 44 to 125 kHz, 52.0 dB at ff_hot
      -
      - loop
    * - V(X) - V(Y)
-     - 25 uV
-     - 54 uV, ss_cold, -40 °C
+     - 24 uV
+     - 53 uV, ss_cold, -40 °C
      -
      - supply
    * - change of V(X) - V(Y) from 1.62 to 1.98 V
@@ -276,43 +394,47 @@ figure has no limit.
      -
      - supply
    * - ``vg``
-     - 0.883 V
-     - 0.513 V (ss_cold, -40 °C) to 1.300 V (ff_hot, 125 °C)
+     - 0.887 V
+     - 0.515 V (ss_cold, -40 °C) to 1.302 V (ff_hot, 125 °C)
      -
      - supply
    * - vds - vdsat, tail, pair, folding devices
      - 0.79, 0.51, 0.087 V
-     - 0.44 V (ss_cold, -40 °C), 0.16 V (ff_hot, 125 °C), 0.057 V (ss_cold,
+     - 0.44 V (ss_cold, -40 °C), 0.17 V (ff_hot, 125 °C), 0.057 V (ss_cold,
        125 °C)
      -
      - supply
    * - vds - vdsat, cascodes and output stage, M4
-     - 0.47, 0.71 V
+     - 0.48, 0.72 V
      - 0.19 V (ss_cold, -40 °C), 0.52 V (ss_cold, 125 °C)
      -
      - supply
    * - gm/Id of M1, alone and with its source resistor
-     - 13.0 /V, 2.81 /V
-     - 16.6 /V (ss_cold, -40 °C), 2.99 /V (ff_hot_low, -40 °C)
+     - 13.0 /V, 2.83 /V
+     - 16.7 /V (ss_cold, -40 °C), 3.01 /V (ff_hot_low, -40 °C)
      -
      - supply
 
 The margin of the folding devices is small because they run in weak
 inversion, where BSIM4's vdsat is a few thermal voltages. The extracted
 netlist will carry no deep n-well junction. Without DW1 and DW2 the box
-coefficient at tt and 1.8 V reads 49.0 ppm/°C instead of 52.9 ppm/°C, and
-VREF at 125 °C differs by 0.45 mV (``make -C study/bandgap_review`` at
-commit 08e7f9a, recorded in the design review).
+coefficient at tt and 1.8 V reads 24.62 ppm/°C instead of 24.60 ppm/°C,
+and VREF at 125 °C differs by 0.46 mV against the 0.5 mV that the
+architecture allows (``make -C study/bandgap_review`` at commit d7fe234,
+recorded in the design review). Wells of 12 units in one row, with more
+perimeter, would move it by 0.52 mV, so DW1 and DW2 take the stacked plan
+of two rows of six units in each well (*DTMOS element study*, deep n-well
+plan).
 
 A 300-sample mismatch run at the same commit gives a VREF sigma of 0.68 %
-of its mean, 0.41 % from the input pair, 0.28 % from the folding and load
-devices with their source resistors and 0.47 % from the core. An offset at
+of its mean, 0.45 % from the input pair, 0.28 % from the folding and load
+devices with their source resistors and 0.44 % from the core. An offset at
 the input pair reaches VREF with a gain of 6.5.
 
 .. figure:: figures/bandgap_vref_temp.png
 
    VREF against temperature at tt and 1.8 V on the schematic, drawn by
-   ``make figures`` at commit 08e7f9a.
+   ``make figures`` at commit 6782d74.
 
 Testbenches
 -----------

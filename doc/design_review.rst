@@ -231,9 +231,10 @@ Findings of the plan review
      - Medium
      - Equal deep n-well area and perimeter on X and on the D2 node, with the
        kit's ps2dn diode of the drawn size on each node in the schematic.
-     - The schematic carries DW1 and DW2 of 1327.3 um² and 206.16 um each.
-       With and without them, VREF at 125 °C at tt differs by -0.45 mV
-       against 0.5 mV (see the runs below).
+     - The schematic carries DW1 and DW2 of 1197.45 um² and 196.08 um each,
+       the stacked well plan of the shared-source unit. With and without
+       them, VREF at 125 °C at tt differs by -0.46 mV against 0.5 mV (see the
+       runs below).
    * - 16\. xhigh_po flat over temperature
      - ngspice applies no tc1 or tc2 to xhigh_po, whose body has a
        voltage-dependent value. A core tuned to 36 ppm/°C on a flat xhigh_po
@@ -250,7 +251,7 @@ Findings of the plan review
      - An input pair of 1,000 um² per side, source resistors on the folding
        and load devices, and a budget recomputed from simulated gains one
        group at a time.
-     - The vref_sigma row reads 0.76 % over 30 samples. The 300-sample run by
+     - The vref_sigma row reads 0.63 % over 30 samples. The 300-sample run by
        group gives 0.68 % in all, with a simulated gain of 6.5 (see the runs
        below).
    * - 18\. Area stretch out of reach
@@ -258,14 +259,16 @@ Findings of the plan review
        amplifier, CC, dummies, rings and routing.
      - Low
      - None to the design. The area is printed against the stretch row.
-     - Not measured until the layout exists. The schematic holds 226 high_po
-       units of w = 0.69 um (about 6,100 um² of body) and 87 of w = 0.35 um.
+     - Not measured until the layout exists. The schematic holds 231 high_po
+       units of w = 0.69 um (about 6,300 um² of body) and 87 of w = 0.35 um.
    * - 19\. Stale PTAT-ratio fault
      - D2 drawn as 4 of 24 units makes a different circuit, not a ratio off
        by two.
      - Low
      - The patch draws D2 as 12 of its 24 units.
-     - Not written yet, listed as ``snerra:fault:ptat_ratio``.
+     - Not written yet, listed as ``snerra:fault:ptat_ratio``. The same
+       edit in the review study reads 583 to 584 ppm/°C at tt, against
+       60 ppm/°C (run 7 below).
    * - 20\. IREF too large for the oscillator
      - A copy of the output branch is 3 to 6 uA, over the oscillator's
        10 uA budget.
@@ -273,6 +276,30 @@ Findings of the plan review
      - IREF is one M1-sized unit with its own source resistor.
      - MI in the schematic, two units of w = 12 um and l = 10 um on 18
        source resistor units. The dc bench reads 0.81 uA at tt into 0.6 V.
+   * - 21\. Source junction bends VREF down above 75 °C
+     - With its own source diffusion, each 20 um unit's forward-biased
+       source junction carries 30 % of D1's current and 35 % of D2's at
+       125 °C. Its emission coefficient (1.29) is above the element's slope
+       factor (about 1.21), so it shunts the low-density D2 harder. VREF fell
+       by 6 mV from 75 to 125 °C, 52.9 ppm/°C at tt and 46 to 72 ppm/°C at
+       ss, ff, sf and fs.
+     - High
+     - Each unit is two fingers of w = 10 um around one shared source, and
+       R1 / R0 is trimmed again at tt with a trim step of at most 0.5 %.
+     - The element study gives the junction at 0.29 of the old unit and
+       shares of 11.1 % and 13.5 % at 125 °C, matched by a hand calculation
+       from the kit's parameters. The schematic reads 24.6 ppm/°C at tt,
+       held by a goal of 30 ppm/°C, and 25 to 32 ppm/°C at ss, ff, sf and fs
+       (see the shared-source change below).
+   * - 23\. Thin margin on the deep n-well shift
+     - With the shared-source unit, dropping DW1 and DW2 moves VREF by
+       0.485 mV at 125 °C at tt against 0.5 mV.
+     - Low
+     - None in the plan. The wells stay equal in area and perimeter, and the
+       figure is measured again with the drawn wells of ``prim_dtmos``.
+     - Wells of 12 units in one row read 0.52 mV, over the limit, so the
+       schematic carries the stacked plan of two rows of six units, 0.46 mV
+       (run 3 below). ``prim_dtmos`` is not built yet.
 
 No failing case could be shown for the supply current, the loop polarity, the
 CI time on two cores, the island leakage at 125 °C (about 0.1 nA per island
@@ -373,15 +400,22 @@ voltage.
 DTMOS element study against the plan
 ------------------------------------
 
-The study (*DTMOS element study*) confirmed N = 8, the unit of w = 20 um and
-l = 1 um, and D1 of 3 units. Its simulated slope at 27 °C, 71.76 mV/decade
-at 0.11 uA, agrees with the hand value of 72.3 mV/decade from the
-subthreshold factor and the body transconductance. In its ideal-amplifier
-core, equal deep n-wells on X and on the D2 node left VREF 1.5 mV low at
-125 °C, and it proposed smaller wells on X. The schematic does not follow
-that proposal. The review below showed that the smaller wells overshoot in
-the real core, and the runs below show -0.45 mV for equal wells, inside the
-0.5 mV of finding 15. The core differs from the study's in its M3 share and
+The study (*DTMOS element study*) confirmed N = 8 and D1 of 3 units. Its
+simulated slope at 27 °C, 71.76 mV/decade at 0.11 uA, agrees with the hand
+value of 72.3 mV/decade from the subthreshold factor and the body
+transconductance. After finding 21 it compares the separate-source unit of
+one 20 um finger with the shared-source unit of two 10 um fingers. The
+source junction, read as the body-terminal current in the ideal-amplifier
+core, carries 30.1 % of D1's current and 35.3 % of D2's at 125 °C in the
+first and 11.1 % and 13.5 % in the second. A hand calculation from the
+kit's junction parameters (jss, jsws, njs, xtis and permod of the binned
+nfet_01v8 model) gives the same shares within 0.01 %, and counting the gate
+edge in ps instead would give 42.9 % and 27.2 % for D1. In its
+ideal-amplifier core, equal deep n-wells on X and on the D2 node left VREF
+1.5 to 1.8 mV low at 125 °C, and it proposed smaller wells on X. The
+schematic does not follow that proposal. The review below showed that the
+smaller wells overshoot in the real core, and the runs below show -0.46 mV
+for equal wells, inside the 0.5 mV of finding 15. The core differs from the study's in its M3 share and
 its amplifier, and the study's figure is not reproduced by the schematic.
 In the schematic each D1 unit carries about 0.16 uA at 27 °C rather than
 0.11 uA, because M3 adds 12.5 % to the X branch. The study found the
@@ -456,20 +490,23 @@ start-up were not checked by the reviewer.
 Runs on the bandgap schematic
 -----------------------------
 
-The design review asks for five runs on the schematic. They are in
-``study/bandgap_review/`` and were run at commit 08e7f9a with
-``make -C study/bandgap_review``, every deck with reltol = 1e-6, at tt,
-1.8 V and 27 °C unless a table says otherwise.
+The design review asks for these runs on the schematic. They are in
+``study/bandgap_review/`` and were run at commit d7fe234 with
+``make -C study/bandgap_review``, on the schematic with shared-source
+element units, every deck with reltol = 1e-6, at tt, 1.8 V and 27 °C unless
+a table says otherwise. The same runs at commit 08e7f9a, on the
+separate-source units, gave the same picture except for the temperature
+coefficient.
 
 **Injection at X (findings 4 and 12).** 10 nA is injected at X and, in a
 second run, at Y. The hand figure takes an ideal amplifier, the element
-slope of 71.8 mV/decade (31.18 mV per e-fold), R0 = 190.3 kOhm,
-R1 = R2 = 761.4 kOhm, R3 = 285.5 kOhm, M4 = 3 M2, the 12.5 % share and the
-simulated I(M2) = 0.8126 uA and V(X) = 335.55 mV. The elements then carry
-0.4735 and 0.3719 uA, their small-signal resistances are 65.86 and
-83.85 kOhm, the node conductances are G_X = 16.50 uS and G_Y = 4.96 uS, and
+slope of 71.8 mV/decade (31.18 mV per e-fold), R0 = 194.2 kOhm (10.2
+units), R1 = R2 = 761.4 kOhm, R3 = 285.5 kOhm, M4 = 3 M2, the 12.5 % share
+and the simulated I(M2) = 0.8053 uA and V(X) = 335.42 mV. The elements then
+carry 0.4654 and 0.3648 uA, their small-signal resistances are 66.99 and
+85.48 kOhm, the node conductances are G_X = 16.24 uS and G_Y = 4.89 uS, and
 a current d at X raises the branch current by G_Y d / (G_X - 1.125 G_Y) =
-0.4544 d. VREF moves by 3 R3 times that, 389 kOhm, or 0.39 mV per nA.
+0.4553 d. VREF moves by 3 R3 times that, 390 kOhm, or 0.39 mV per nA.
 
 .. list-table::
    :header-rows: 1
@@ -479,12 +516,12 @@ a current d at X raises the branch current by G_Y d / (G_X - 1.125 G_Y) =
      - Hand figure
      - Ratio
    * - X
-     - +3.917 mV
-     - +3.892 mV
-     - 1.007
+     - +3.921 mV
+     - +3.900 mV
+     - 1.005
    * - Y
-     - -13.111 mV
-     - -12.944 mV
+     - -13.118 mV
+     - -12.953 mV
      - 1.013
 
 The sensitivity at X is 0.39 mV per nA, below the 1.3 to 1.6 mV per nA of
@@ -500,35 +537,38 @@ acts 3.3 times as strongly and with the opposite sign.
      - VREF at -40, 27, 125 °C (V)
      - Box coefficient
    * - schematic
-     - 0.691703, 0.695006, 0.690372
-     - 52.89 ppm/°C
+     - 0.686816, 0.688776, 0.687033
+     - 24.60 ppm/°C
    * - without M3
-     - 0.683763, 0.685135, 0.678255
-     - 64.70 ppm/°C
+     - 0.678891, 0.678918, 0.674842
+     - 36.46 ppm/°C
    * - without MK
-     - 0.691703, 0.695006, 0.690358
-     - 53.00 ppm/°C
+     - 0.686816, 0.688775, 0.687020
+     - 24.60 ppm/°C
    * - without M3 and MK
-     - 0.683762, 0.685134, 0.678241
-     - 64.81 ppm/°C
+     - 0.678891, 0.678917, 0.674829
+     - 36.57 ppm/°C
 
-Removing MK moves VREF by at most 14 uV, so MK is off at every
-temperature. R1 and R0 were
-chosen with M3 in place, so removing M3 moves the coefficient over the
-limit.
+Removing MK moves VREF by at most 13 uV, so MK is off at every
+temperature. R1 and R0 were chosen with M3 in place, so removing M3 moves
+the coefficient by 12 ppm/°C.
 
-**Deep n-well junctions (finding 15).** DW1 on X leaks 11.64 nA and DW2 on
-the D2 node 11.47 nA at 125 °C (read from the diode device, with gmin
-lowered to 1e-21). With them VREF at 125 °C is 0.446 mV lower than without
-them, against 0.5 mV, and the box coefficient at tt reads 52.89 ppm/°C with
-them and 49.02 ppm/°C without. The extracted netlist will lack the
-junctions, so it will read about 3.9 ppm/°C lower than the schematic from
-this alone, against the 5 ppm/°C agreement of finding 8.
+**Deep n-well junctions (findings 15 and 23).** DW1 on X leaks 10.98 nA and
+DW2 on the D2 node 10.85 nA at 125 °C (read from the diode device, with
+gmin lowered to 1e-21). With them VREF at 125 °C is 0.456 mV lower than
+without them, against 0.5 mV, and the box coefficient at tt reads
+24.60 ppm/°C with them and 24.62 ppm/°C without. The same run with the
+wells of 12 units in one row (1265.45 um² and 228.08 um per node), which
+have more perimeter, gives 0.521 mV, over the limit. The schematic
+therefore carries the stacked plan. The extracted netlist will lack the
+junctions, and from this alone it will read within 0.1 ppm/°C of the
+schematic, against the 5 ppm/°C agreement of finding 8.
 
 **Mismatch by group (findings 1, 10 and 17).** 300 samples at tt (seeds 1
 to 300), with every device's mismatch on and with one group at a time. The
 other groups get copies of the kit's subcircuits with the mismatch switch at
-0, so each device draws the same numbers in every run.
+0, so each device draws the same numbers in every run. The R0T bank is in
+the core group.
 
 .. list-table::
    :header-rows: 1
@@ -538,31 +578,34 @@ other groups get copies of the kit's subcircuits with the mismatch switch at
      - 95 % interval
      - Budget of the plan
    * - every device
-     - 0.678 %
-     - 0.628 to 0.737 %
+     - 0.681 %
+     - 0.630 to 0.740 %
      - about 0.7 %
    * - input pair MPX, MPY
-     - 0.409 %
-     - 0.378 to 0.444 %
+     - 0.454 %
+     - 0.420 to 0.494 %
      - about 0.42 %
    * - folding and load devices with their source resistors
-     - 0.279 %
-     - 0.259 to 0.304 %
+     - 0.277 %
+     - 0.256 to 0.301 %
      - at most 0.3 %
-   * - core: mirrors, source resistors, R0 to R3, elements
-     - 0.474 %
-     - 0.439 to 0.515 %
+   * - core: mirrors, source resistors, R0, R0T, R1 to R3, elements
+     - 0.436 %
+     - 0.404 to 0.474 %
      - 0.46 %
    * - the rest: bias, tail, kick, CC, dummies
      - 0.001 %
      -
      -
 
-The root sum of the four groups is 0.685 %, and the sum of the group
+The root sum of the four groups is 0.688 %, and the sum of the group
 deviations reproduces the every-device run sample by sample within
-0.037 mV rms. An offset source at the gate of MPX reaches VREF with a gain
-of 6.54 (6.69 without M3), against 5.7 and 6.3 in finding 17, which puts
-the pair's input offset at 0.43 mV.
+0.040 mV rms. An offset source at the gate of MPX reaches VREF with a gain
+of 6.45 (6.60 without M3), against 5.7 and 6.3 in finding 17, which puts
+the pair's input offset at 0.485 mV. The kit's 10.89 mV um gives
+0.487 mV for the difference of two devices of 1,000 um². The earlier run
+read 0.434 mV with the same seeds, but the five R0T units change the order
+in which the devices draw their numbers, so every group has new samples.
 
 **Loop gain, second method (finding 11).** The loop bench takes the loop
 gain at ``vg`` from Blackman's formula. In a variant netlist the amplifier
@@ -577,28 +620,34 @@ measured across the break by Middlebrook's double injection.
      - Crossover, Blackman and Middlebrook
      - Phase margin, Blackman and Middlebrook
    * - tt
-     - 57.95 dB
-     - 73.94, 73.93 kHz
-     - 72.54, 72.53 °
+     - 58.05 dB
+     - 74.78, 74.77 kHz
+     - 72.23, 72.23 °
    * - ss_cold
-     - 57.24 dB
-     - 64.12, 64.12 kHz
-     - 73.56, 73.56 °
+     - 57.37 dB
+     - 64.94, 64.93 kHz
+     - 73.25, 73.24 °
    * - ff_hot
-     - 52.04 dB
-     - 77.78, 77.77 kHz
-     - 72.25, 72.25 °
+     - 52.01 dB
+     - 78.46, 78.46 kHz
+     - 71.97, 71.97 °
    * - ff_hot_low
-     - 52.62 dB
-     - 43.09, 43.08 kHz
-     - 76.18, 76.18 °
+     - 52.65 dB
+     - 43.50, 43.50 kHz
+     - 75.95, 75.94 °
    * - ss_cold_high
-     - 59.99 dB
-     - 123.08, 123.07 kHz
-     - 68.06, 68.06 °
+     - 60.10 dB
+     - 124.58, 124.57 kHz
+     - 67.67, 67.67 °
 
 The two methods agree within 0.01 ° at every corner, and the loop bench
 reads the same margins within 0.05 °.
+
+**Process corners, the PTAT ratio and the trim (finding 21).** Run 6 gives
+the box coefficient at tt, ss, ff, sf and fs at 1.8 V with nominal
+resistors and capacitors, run 7 the coefficient with D2 drawn as 12 of its
+24 units, and run 8 the trim points of R1 and the R0T bank. Their tables
+are in *Bandgap reference*, temperature coefficient.
 
 Review of the kick device and the compensation
 ----------------------------------------------

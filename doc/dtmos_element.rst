@@ -19,12 +19,14 @@ the D1 current and 35.3 % of the D2 current at 125 °C, against 11.1 % and
 13.5 % for the shared-source unit, and its best core at R0 of 10 units reads
 42.6 ppm/°C.
 
-Equal deep n-wells on X and on the D2 node do not cancel in VREF. In the
-shared-source core the ps2dn diodes of the equal-well plan lower VREF by
-1.75 mV at 125 °C and raise the box coefficient to 35.1 ppm/°C (see Deep
-n-well plan).
+Equal deep n-wells on X and on the D2 node do not cancel in VREF of the
+ideal core. In the shared-source core the ps2dn diodes of wells in one row
+lower VREF by 1.75 mV at 125 °C and raise the box coefficient to
+35.1 ppm/°C (see Deep n-well plan). The schematic, with its M3 share and
+real amplifier, moves by 0.46 mV with the stacked wells that it carries
+(*Design review*, runs on the bandgap schematic).
 
-Every figure below was run at commit COMMIT with
+Every figure below was run at commit d7fe234 with
 ``make -C study/dtmos_element``, which runs the decks into
 ``build/study/dtmos_element/`` at the tt, ss and ff sections of the
 combined library and prints the tables. The whole study takes under two
@@ -90,7 +92,7 @@ Both units are drawn by the kit's generator
 drain diffusion is 0.29 um wide. The study derives as, ps, ad and pd from
 the drawn diffusion and fails when they differ from the values in the decks.
 
-.. list-table:: Drawn units, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: Drawn units, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Unit
@@ -122,7 +124,7 @@ In ngspice the ``area`` of ``sky130_fd_pr__model__parasitic__diode_ps2dn``
 is in um² and its ``perim`` is in um, because the library sets
 ``scale = 1e-6``. The leakage does not depend on the corner section.
 
-.. list-table:: ps2dn leakage at 0.4 V reverse, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: ps2dn leakage at 0.4 V reverse, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Temperature
@@ -151,7 +153,7 @@ itself.
 Element characteristic
 ----------------------
 
-.. list-table:: Terminal voltage (mV) and slope (mV/decade) of one unit at tt, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: Terminal voltage (mV) and slope (mV/decade) of one unit at tt, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Current
@@ -212,7 +214,7 @@ vgsteff = 0.96 mV, which is deep weak inversion. With Vt = 25.865 mV:
 * n / (1 + gmbs / gm) = 1.640 / 1.351 = 1.214
 * S = 2.3026 × 25.865 mV × 1.214 = 72.3 mV/decade
 
-.. list-table:: Slope of the separate-source unit at 0.11 uA and 27 °C, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: Slope of the separate-source unit at 0.11 uA and 27 °C, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Corner
@@ -259,7 +261,7 @@ V(X) = V(Y), so the current density ratio is the unit ratio N. The table
 gives D1 minus D2 for one unit at the D1 current per unit and one at 1/N of
 it.
 
-.. list-table:: Difference voltage at tt (mV), with the slope of a straight-line fit and the span of its residual, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: Difference voltage at tt (mV), with the slope of a straight-line fit and the span of its residual, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Unit
@@ -387,7 +389,7 @@ For each unit and each R0 of 8 to 13 units, every R1 = R2 from 3.6 R0 to
 4.6 R0 units was simulated at tt. The table gives the R1 with the lowest box
 coefficient of VREF for each R0.
 
-.. list-table:: Best whole-unit cores at tt, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: Best whole-unit cores at tt, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Unit
@@ -504,7 +506,7 @@ whole element current as the current of a 0 V source at its source pin. The
 drain is tied to the body, so the drain junction is at zero bias and the
 body current is the source junction current.
 
-.. list-table:: Source junction current and its share of the element current in the chosen tt core of each unit, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: Source junction current and its share of the element current in the chosen tt core of each unit, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Unit
@@ -603,7 +605,7 @@ k/q = 8.617087e-5 V/K. At 125 °C:
 * the junction current is m Is (exp(V / (njs Vt)) - 1), with njs Vt = 44.355 mV,
   m the number of units and V the element voltage of the core at 125 °C
 
-.. list-table:: Source junction at 125 °C and tt, hand calculation against simulation, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: Source junction at 125 °C and tt, hand calculation against simulation, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Unit
@@ -662,7 +664,7 @@ temperature. That gives 29.6 nA at 0.387 V and -40 °C and a current that
 falls as the temperature rises, the spurious body current of a finger with
 as = 0 that the architecture, section Bandgap, describes.
 
-.. list-table:: Cores of both units at the process corners, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: Cores of both units at the process corners, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Unit
@@ -774,16 +776,16 @@ the units, the sum of the first four.
      - 6.3
      - dnwell.3
 
-A well of 12 unit positions in one row is then 41.93 um by 15.09 um of deep
-n-well. The planned array has four such wells in one row, in the order D2,
-X, X, D2. D2 has 12 units in each of its wells. X holds the 3 units of D1
+A well of 12 unit positions in one row (the row plan) is then 41.93 um by
+15.09 um of deep n-well. The array has four wells in one row, in the order
+D2, X, X, D2. D2 has 12 units in each of its wells. X holds the 3 units of D1
 and 21 dummies, 2 units in one well and 1 in the other, placed so that their
 centroid falls on the centre of the row. With 6.3 um between wells the row
-is 186.6 um long. The rows plan keeps the same four wells but stacks the 12
-positions of each in two rows of 6, 0.27 um apart, which also clears the
+is 186.6 um long. The stacked plan keeps the same four wells but stacks the
+12 positions of each in two rows of 6, 0.27 um apart, which also clears the
 poly and metal1 at the unit ends. Its array is 111.3 um by 25.9 um.
 
-.. list-table:: Deep n-well per node for the shared-source unit, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: Deep n-well per node for the shared-source unit, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Plan
@@ -791,7 +793,7 @@ poly and metal1 at the unit ends. Its array is 111.3 um by 25.9 um.
      - Wells (um)
      - Area (um²)
      - Perimeter (um)
-   * - equal
+   * - row
      - X and D2, each
      - two of 41.93 × 15.09
      - 1265.4
@@ -801,19 +803,22 @@ poly and metal1 at the unit ends. Its array is 111.3 um by 25.9 um.
      - two of 29.37 × 15.09 (8 positions each)
      - 886.4
      - 177.84
-   * - rows
+   * - stacked
      - X and D2, each
      - two of 23.09 × 25.93 (two rows of 6)
      - 1197.4
      - 196.08
 
-In the smaller plan D2 is as in the equal plan. DW1 and DW2 of the
-schematic take the equal plan, 1265.4 um² and 228.08 um on each of X and
-the D2 node. The leakage was simulated in the chosen shared-source core
+In the smaller plan D2 is as in the row plan. DW1 and DW2 of the
+schematic take the stacked plan, 1197.45 um² and 196.08 um on each of X and
+the D2 node, because with the row plan the schematic's VREF at 125 °C moves
+by 0.52 mV with the diodes, over the 0.5 mV that the architecture allows,
+against 0.46 mV with the stacked plan (*Design review*, runs on the bandgap
+schematic). The leakage was simulated in the chosen shared-source core
 with a ps2dn diode of the node totals on X and on the D2 node, at the
 reverse bias of the node.
 
-.. list-table:: ps2dn leakage at 125 °C and its effect on VREF in the shared-source core, run at commit COMMIT with ``make -C study/dtmos_element``
+.. list-table:: ps2dn leakage at 125 °C and its effect on VREF in the shared-source core, run at commit d7fe234 with ``make -C study/dtmos_element``
    :header-rows: 1
 
    * - Corner
@@ -824,7 +829,7 @@ reverse bias of the node.
      - VREF change at 125 °C (mV)
      - Box coefficient without, with (ppm/°C)
    * - tt
-     - equal
+     - row
      - 12.56
      - 12.41
      - 0.988
@@ -838,14 +843,14 @@ reverse bias of the node.
      - +0.02
      - 17.6, 17.4
    * - tt
-     - rows
+     - stacked
      - 10.97
      - 10.84
      - 0.988
      - -1.53
      - 17.6, 32.9
    * - ss
-     - equal
+     - row
      - 12.57
      - 12.45
      - 0.990
@@ -858,8 +863,15 @@ reverse bias of the node.
      - 1.29
      - +0.05
      - 20.7, 20.7
+   * - ss
+     - stacked
+     - 10.98
+     - 10.87
+     - 0.990
+     - -1.48
+     - 20.7, 31.1
    * - ff
-     - equal
+     - row
      - 12.55
      - 12.36
      - 0.985
@@ -872,6 +884,13 @@ reverse bias of the node.
      - 1.28
      - -0.01
      - 20.5, 20.6
+   * - ff
+     - stacked
+     - 10.96
+     - 10.80
+     - 0.985
+     - -1.58
+     - 20.5, 36.7
 
 The leakage is the same at every corner, and each node loses about 1.8 % of
 the branch current (0.709 uA at 125 °C at tt). Equal wells cancel the
@@ -881,15 +900,15 @@ V(X) / R1 share of the branch current with it. A larger leakage on the D2
 node than on X raises the current in R0 and offsets this. A first-order
 balance gives D2 / X = 1 + R0 / (R1 + S / I), with S the slope per e-fold
 (41 mV at 125 °C) and I the element current, which is about 1.2 for these
-values and agrees with the smaller plan. The rows plan has 5 % less area and
-14 % less perimeter per node than the equal plan, so it leaks 13 % less and
-moves VREF by -1.53 mV instead of -1.75 mV.
+values and agrees with the smaller plan. The stacked plan has 5 % less area
+and 14 % less perimeter per node than the row plan, so it leaks 13 % less
+and moves VREF by -1.53 mV instead of -1.75 mV.
 
-The equal plan moves VREF in this ideal core by 3.5 times the 0.5 mV that
-the architecture allows for the ps2dn diodes. The design review, finding
-23, gives 0.485 mV for the schematic with the shared-source unit and wells
-of 1327.3 um² and 206.16 um. The study does not explain the gap between the
-ideal core and the schematic.
+The row plan moves VREF in this ideal core by 3.5 times the 0.5 mV that
+the architecture allows for the ps2dn diodes. In the schematic the same
+wells move it by 0.52 mV and the stacked wells by 0.46 mV. The study does
+not explain the gap between the ideal core and the schematic, which was
+already there with the separate-source unit (1.54 mV against 0.45 mV).
 
 Choice
 ------
@@ -914,7 +933,7 @@ Choice
    * - box coefficient, ideal amplifier
      - 17.6 ppm/°C at tt, 20.7 at ss, 20.5 at ff
    * - deep n-well per node (DW1, DW2)
-     - 1265.4 um² and 228.08 um
+     - 1197.45 um² and 196.08 um, stacked plan
 
 N = 8 keeps the difference voltage near 63 mV at 27 °C, so that an
 amplifier offset of 0.45 mV is 0.7 % of it, with D2 at 24 units. N = 12
@@ -927,10 +946,13 @@ at half the current per unit, so it needs twice the units, dummies and
 connections for the same current. The shared-source unit keeps w = 20 um
 per unit and cuts the source junction to 0.29 of the separate-source unit,
 which lowers the best tt coefficient of the ideal core from 42.6 to
-17.6 ppm/°C at R0 of 10 units. The deep n-wells follow the equal plan that
-the architecture requires. In the ideal core the smaller plan would hold
-the ps2dn shift at 125 °C within 0.05 mV at every corner, and the rows plan
-would shorten the array and leak 13 % less.
+17.6 ppm/°C at R0 of 10 units. The schematic, with the M3 share, reaches
+its best at R1 / R0 of 3.92 rather than 4.0, with R0 of 10 units and a bank
+of 5 parallel units (*Bandgap reference*). The deep n-wells have equal area
+and perimeter on X and on the D2 node, as the architecture requires, in the
+stacked plan, which is shorter than the row plan and leaks 13 % less. In
+the ideal core the smaller plan would hold the ps2dn shift at 125 °C within
+0.05 mV at every corner.
 
 Not run
 -------
@@ -941,7 +963,7 @@ searched for R1 / R0, in whole units, so no trim step finer than one unit
 was tried. The hand calculation covers the source junction at 125 °C and tt
 only. The junction sizes of the units come from the drawn diffusion, not
 from an extraction. The well plans are a calculation from one drawn unit,
-the 0.27 um between the rows of the rows plan was not checked by DRC, and
+the 0.27 um between the rows of the stacked plan was not checked by DRC, and
 the array itself, its taps and its routing are left to the element
 generator. The ps2dn capacitance and the vertical NPN of each unit were not
 studied.
