@@ -140,7 +140,10 @@ d7fe234).
 The schematic takes R1 = R2 of 40 units and a bank of 5 units. R1 = R2 of
 39 units with no bank reads 0.8 ppm/°C lower at tt, but it takes a unit of
 body area from R1 and from R2 and leaves no bank for a later trim, so it
-was not taken. The project holds the coefficient with a goal of
+was not taken. The level of R1 moves the coefficient as well as the ratio
+(3.900 and 3.902 read 23.81 and 25.20 ppm/°C), so a later trim is chosen by
+simulating the neighbouring points of the grid rather than by the ratio
+alone. The project holds the coefficient with a goal of
 30 ppm/°C at tt in ``signoff/bandgap.toml``.
 
 The coefficient at the other process corners is not a row of the

@@ -693,3 +693,77 @@ and -40 °C on the 1 us ramp, and no row limits overshoot. Mismatch, restarts
 from a partly charged supply and the temperature rows were not part of this
 review. The start-up and crossing benches of the next stage hold the
 schematic itself to these cases.
+
+Review of the shared-source change
+----------------------------------
+
+The change of finding 21 (shared-source element units, the stacked deep
+n-wells and R0 of 10 units with a bank of 5 parallel units) was given to one
+reviewer who had no part in it, with the requirements, the changed plan and
+the schematic netlist only. The reviewer ran the netlist in ngspice with the
+combined library, one run at a time, and worked the resistor model by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Case
+     - Result in the reviewer's deck
+     - Outcome
+   * - box coefficient at tt and at ss, ff, sf, fs
+     - 24.37, 24.60, 24.78 ppm/°C at 1.62, 1.8, 1.98 V; 31.20, 25.12, 26.12,
+       31.77 ppm/°C at ss, ff, sf, fs, as the plan claims
+     - no fault
+   * - trim neighbours at tt
+     - R1 = R2 of 39 units with no bank reads 23.81 ppm/°C against 24.60 for
+       the chosen point, and 28.9, 26.3, 27.2, 29.5 ppm/°C at ss, ff, sf, fs
+     - fault, not taken (see below)
+   * - the trim rule
+     - every R1 / R0 from 3.80 to 4.10 lies within 0.244 % of a reachable
+       point, but 3.900 (R1 of 39) and 3.902 (R1 of 40, bank of 4) read 23.81
+       and 25.20 ppm/°C, so the ratio alone does not fix the coefficient
+     - fault, taken into the datasheet
+   * - the bank of parallel units
+     - each unit keeps its own head, so the bank stays one unit over m at
+       every temperature. Its share of R0's mismatch is about 0.004 %.
+     - no fault
+   * - extraction of the shared source
+     - an even split of the source (as = 1.45 um², ps = 10.29 um on each
+       finger) or a split of the area alone gives 24.59 ppm/°C. A split that
+       gives one finger ps = 0 and the other ps = 20.58 um raises the
+       junction share at 125 °C to 17.5 % and 21.3 % and the coefficient to
+       54.2 ppm/°C, because the model clamps each finger's sidewall at zero
+       after it takes off the gate edge.
+     - fault, open for ``prim_dtmos``
+   * - ps2dn diodes
+     - 0.456 mV at 125 °C at tt, against 0.5 mV
+     - no fault
+   * - kick device at ff_hot_low
+     - MK carries 16 pA, and removing it moves VREF by 18 uV
+     - no fault
+   * - D2 as 12 of 24 units
+     - 582.7 to 584.1 ppm/°C at tt
+     - no fault
+   * - start-up on a 1 us ramp, five corners at -40, 0, 27 and 125 °C
+     - worst 12.77 us (ff_hot_low, 125 °C), 8.04 us at ss_cold
+     - no fault
+   * - crossings with ``vg`` forced, every 5 °C, tt and ss_cold
+     - exactly one crossing at each temperature
+     - no fault
+
+The trim point stays at R1 = R2 of 40 units and a bank of 5. R1 of 39 units
+reads 0.8 ppm/°C lower at tt, but it takes a unit of body area from R1 and
+from R2 and leaves no bank for a trim after extraction, which the project
+asked to keep. Its lower coefficient at ss and fs is not a row of the
+specification, which holds the coefficient at tt only. The datasheet now
+says that a later trim is chosen by simulating the neighbouring points of
+the grid, because the level of R1 moves the coefficient as well as the
+ratio. The uneven split of the shared source would break the project's goal
+of 30 ppm/°C but not the row's 60 ppm/°C. Magic's split is not known until
+``prim_dtmos`` is extracted, and the comparison of extracted with drawn as,
+ad, ps and pd for each finger is part of that cell's bench.
+
+The reviewer did not check the crossings at ff_hot, ff_hot_low and
+ss_cold_high, the 30 mismatch samples, the start-up on the 1 ms ramp, the
+loop, line and supply rows, what Magic and netgen make of the resistor
+chains and the shared source, or the deep n-well rules.
