@@ -701,7 +701,8 @@ The change of finding 21 (shared-source element units, the stacked deep
 n-wells and R0 of 10 units with a bank of 5 parallel units) was given to one
 reviewer who had no part in it, with the requirements, the changed plan and
 the schematic netlist only. The reviewer ran the netlist in ngspice with the
-combined library, one run at a time, and worked the resistor model by hand.
+combined library, one run at a time, and worked the resistor model in hand
+calculations.
 
 .. list-table::
    :header-rows: 1

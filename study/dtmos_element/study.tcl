@@ -799,7 +799,7 @@ proc report_hand {build data} {
     foreach key {lmin lmax wmin wmax version jss jsws jswgs njs xtis tnom permod dwj} {
         set $key [dict get $parameters $key]
     }
-    puts "source junction at 125 C by hand, from the kit's model of nfet_01v8"
+    puts "source junction at 125 C, hand calculation from the kit's model of nfet_01v8"
     puts [format "  bin %s (l %g to %g um, w %g to %g um, bsim4 version %g) for l = %g and w = %s um" \
         [dict get $model name] [expr {$lmin * 1e6}] [expr {$lmax * 1e6}] [expr {$wmin * 1e6}] \
         [expr {$wmax * 1e6}] $version $::gate_length [join [lsort -real -unique $widths] " and "]]
