@@ -6,9 +6,10 @@ NETLIST := $(abspath ../../build/netlist/bandgap.spice)
 SAMPLES := 300
 GROUPS := all pair amplifier core rest
 CORNERS := tt ss_cold ff_hot ff_hot_low ss_cold_high
+PROCESSES := tt ss ff sf fs
 
-# every ngspice run is single-threaded, so four jobs use four cores
-MAKEFLAGS += -j4
+# every ngspice run is single-threaded, so three jobs use three cores
+MAKEFLAGS += -j3
 
 # edits of each netlist variant, named after its subcircuit
 EDITS_bandgap :=
@@ -16,16 +17,26 @@ EDITS_bandgap_no_m3 := no_m3
 EDITS_bandgap_no_mk := no_mk
 EDITS_bandgap_no_start := no_m3 no_mk
 EDITS_bandgap_no_wells := no_wells
+EDITS_bandgap_row_wells := row_wells
 EDITS_bandgap_offset := offset
 EDITS_bandgap_offset_no_m3 := offset no_m3
 EDITS_bandgap_split := split
+EDITS_bandgap_half_d2 := half_d2
+
+# trim points of run 8, R1 = R2 units and R0T bank size, 0 for no bank
+TRIMS := 40_0 40_4 40_5 40_6 39_0 39_20 39_40
+$(foreach trim,$(TRIMS),$(eval EDITS_bandgap_r1_$(subst _,_bank_,$(trim)) := \
+	r1_$(word 1,$(subst _, ,$(trim))) bank_$(word 2,$(subst _, ,$(trim)))))
 
 RESULTS := $(BUILD)/injection/injection.log \
 	$(BUILD)/startup/tempco.txt \
 	$(BUILD)/wells/wells.txt \
 	$(GROUPS:%=$(BUILD)/mismatch/%/vref.txt) \
 	$(BUILD)/offset/offset.log \
-	$(CORNERS:%=$(BUILD)/loop/%/loop.txt)
+	$(CORNERS:%=$(BUILD)/loop/%/loop.txt) \
+	$(PROCESSES:%=$(BUILD)/process/%/process.txt) \
+	$(BUILD)/ptat/ptat.txt \
+	$(BUILD)/trim/trim.txt
 
 .PHONY: all clean FORCE
 .DELETE_ON_ERROR:
@@ -34,8 +45,8 @@ RESULTS := $(BUILD)/injection/injection.log \
 all: $(BUILD)/tables.txt
 	@cat $<
 
-$(BUILD)/tables.txt: review.py ../tables.py $(BUILD)/netlist.spice $(RESULTS)
-	python3 review.py report $(BUILD) > $@
+$(BUILD)/tables.txt: review.tcl ../tables.tcl $(BUILD)/netlist.spice $(RESULTS)
+	tclsh review.tcl report $(BUILD) > $@
 
 # the copy keeps its date while the schematic is unchanged
 $(BUILD)/netlist.spice: FORCE
@@ -48,30 +59,34 @@ $(BUILD)/%/.spiceinit: spiceinit
 	@mkdir -p $(@D)
 	cp $< $@
 
-$(BUILD)/loop/%/models.spice: review.py
+$(BUILD)/loop/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py header $* > $@
+	tclsh review.tcl header $* > $@
 
-$(BUILD)/mismatch/%/models.spice: review.py
+$(BUILD)/process/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py header tt mismatch > $@
+	tclsh review.tcl header $* > $@
 
-$(BUILD)/%/models.spice: review.py
+$(BUILD)/mismatch/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py header tt > $@
+	tclsh review.tcl header tt mismatch > $@
 
-$(BUILD)/mismatch/%/bandgap.cir: review.py $(BUILD)/netlist.spice
+$(BUILD)/%/models.spice: review.tcl
 	@mkdir -p $(@D)
-	python3 review.py netlist $(BUILD)/netlist.spice bandgap $(filter-out only_all,only_$*) > $@
+	tclsh review.tcl header tt > $@
 
-$(BUILD)/mismatch/%/matched.spice: review.py $(BUILD)/netlist.spice
+$(BUILD)/mismatch/%/bandgap.cir: review.tcl $(BUILD)/netlist.spice
+	@mkdir -p $(@D)
+	tclsh review.tcl netlist $(BUILD)/netlist.spice bandgap $(filter-out only_all,only_$*) > $@
+
+$(BUILD)/mismatch/%/matched.spice: review.tcl $(BUILD)/netlist.spice
 	@mkdir -p $(@D)
 	if [ $* = all ]; then echo "* every device keeps its mismatch" > $@; \
-	else python3 review.py matched $(BUILD)/netlist.spice > $@; fi
+	else tclsh review.tcl matched $(BUILD)/netlist.spice > $@; fi
 
-$(BUILD)/%.cir: review.py $(BUILD)/netlist.spice
+$(BUILD)/%.cir: review.tcl $(BUILD)/netlist.spice
 	@mkdir -p $(@D)
-	python3 review.py netlist $(BUILD)/netlist.spice $(notdir $*) $(EDITS_$(notdir $*)) > $@
+	tclsh review.tcl netlist $(BUILD)/netlist.spice $(notdir $*) $(EDITS_$(notdir $*)) > $@
 
 # deck in its run directory, a log that names an error fails the run
 define simulate
@@ -94,7 +109,7 @@ $(BUILD)/startup/tempco.txt: tempco.spice $$(SETUP) \
 	$(simulate)
 	@test -s $@
 
-$(BUILD)/wells/wells.txt: wells.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _no_wells.cir)
+$(BUILD)/wells/wells.txt: wells.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _no_wells.cir _row_wells.cir)
 	rm -f $@
 	$(simulate)
 	@test -s $@
@@ -104,6 +119,22 @@ $(BUILD)/offset/offset.log: offset.spice $$(SETUP) \
 	$(simulate)
 
 $(BUILD)/loop/%/loop.txt: loop.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _split.cir)
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+$(BUILD)/process/%/process.txt: process.spice $$(SETUP) $$(@D)/bandgap.cir
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+$(BUILD)/ptat/ptat.txt: ptat.spice $$(SETUP) $$(addprefix $$(@D)/bandgap,.cir _half_d2.cir)
+	rm -f $@
+	$(simulate)
+	@test -s $@
+
+$(BUILD)/trim/trim.txt: trim.spice $$(SETUP) \
+		$$(foreach trim,$(TRIMS),$$(@D)/bandgap_r1_$$(subst _,_bank_,$$(trim)).cir)
 	rm -f $@
 	$(simulate)
 	@test -s $@
