@@ -1,6 +1,6 @@
 # tclsh check/crossings.tcl FILE
 namespace eval crossings {
-    variable header {v-sweep celsius branch separation}
+    variable header {time celsius branch separation}
 
     # below this branch current the separation is numerical noise
     variable floor 1e-11

@@ -104,11 +104,11 @@ test crossings-window-outside {low points at 39.3 and 630.1 nA} -body {
 # bench output on the schematic at tt, every tenth row
 test crossings-real-healthy {one crossing at -40, 27 and 125 C} -body {
     crossings_case real_healthy
-} -result {0 {{temp -40 crossings 1 operating_ua 0.8253 separation_mv 5.93} {temp 27 crossings 1 operating_ua 0.8045 separation_mv 6.094} {temp 125 crossings 1 operating_ua 0.7569 separation_mv 8.162} {crossings_min = 1} {crossings_max = 1} {separation_mv = 5.9300}} {}}
+} -result {0 {{temp -40 crossings 1 operating_ua 0.8253 separation_mv 5.983} {temp 27 crossings 1 operating_ua 0.8046 separation_mv 6.25} {temp 125 crossings 1 operating_ua 0.7569 separation_mv 8.657} {crossings_min = 1} {crossings_max = 1} {separation_mv = 5.9826}} {}}
 
 test crossings-real-no-m3 {start-up device removed, a touch at the lowest currents} -body {
     crossings_case real_no_m3
-} -result {0 {{temp -40 crossings 2 operating_ua 0.8119 separation_mv 1.381} {temp 27 crossings 2 operating_ua 0.793 separation_mv 1.395} {temp 125 crossings 1 operating_ua 0.7461 separation_mv 4.268} {crossings_min = 1} {crossings_max = 2} {separation_mv = 1.3813}} {}}
+} -result {0 {{temp -40 crossings 2 operating_ua 0.8157 separation_mv 1.404} {temp 27 crossings 2 operating_ua 0.793 separation_mv 1.46} {temp 125 crossings 1 operating_ua 0.7441 separation_mv 4.606} {crossings_min = 1} {crossings_max = 2} {separation_mv = 1.4038}} {}}
 
 # inputs that must fail
 test crossings-missing {no such file} -body {
@@ -145,11 +145,11 @@ test crossings-inf {separation inf at 200 nA} -body {
 
 test crossings-wrong-header {difference in place of separation} -body {
     crossings_case wrong_header
-} -match glob -result {1 {} {crossings: */wrong_header.txt: line 1 is not the header 'v-sweep celsius branch separation': 'v-sweep         celsius         branch          difference'}}
+} -match glob -result {1 {} {crossings: */wrong_header.txt: line 1 is not the header 'time celsius branch separation': 'time            celsius         branch          difference'}}
 
 test crossings-no-header {rows without a header} -body {
     crossings_case no_header
-} -match glob -result {1 {} {crossings: */no_header.txt: line 1 comes before any header 'v-sweep celsius branch separation'}}
+} -match glob -result {1 {} {crossings: */no_header.txt: line 1 comes before any header 'time celsius branch separation'}}
 
 test crossings-mixed {a row at 25 C in the 27 C block} -body {
     crossings_case mixed

@@ -2,7 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 
 # lines as ngspice wrdata writes them
-set header [format " %-15s %-15s %-15s %-15s" v-sweep celsius branch separation]
+set header [format " %-15s %-15s %-15s %-15s" time celsius branch separation]
 
 proc row {args} {
     set line ""
@@ -86,7 +86,7 @@ write_case garbled [lreplace $one 8 8 " 1.45000000e+00  2.7000%000e+01  2.000000
 write_case short_row [lreplace $one 8 8 [row 1.45 27 2e-7]]
 write_case nan [lreplace $one 8 8 "[row 1.45 27 2e-7]-nan "]
 write_case inf [lreplace $one 8 8 "[row 1.45 27 2e-7]inf "]
-write_case wrong_header [lreplace $one 0 0 [format " %-15s %-15s %-15s %-15s" v-sweep celsius branch difference]]
+write_case wrong_header [lreplace $one 0 0 [format " %-15s %-15s %-15s %-15s" time celsius branch difference]]
 write_case no_header [lrange $one 1 end]
 write_case mixed [lreplace $one 8 8 [row 1.45 25 2e-7 1.2e-2]]
 write_case too_few [block 27 [dict remove [change $base 0.005 1e-6 0.009 1e-6] 200 400 600 1000 1500 2000]]
@@ -104,7 +104,7 @@ proc reduce {source name} {
     set kept {}
     set block {}
     foreach line [concat $lines [list $::header]] {
-        if {[string tolower [regexp -all -inline {\S+} $line]] ne "v-sweep celsius branch separation"} {
+        if {[string tolower [regexp -all -inline {\S+} $line]] ne "time celsius branch separation"} {
             lappend block $line
             continue
         }

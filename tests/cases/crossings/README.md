@@ -2,7 +2,7 @@
 
 The crossing bench breaks the bandgap loop at the gate node `vg` and sweeps it at every temperature. It records the branch current, a copy of the M2 mirror current, and V(X) - V(Y). The loop settles where V(X) - V(Y) falls through zero as the current rises, and a second crossing at low current is a cold-start failure. `check/crossings.tcl` counts the crossings at each temperature and takes the least separation below the operating point.
 
-The files here are written by `generate.tcl` in this folder in the format of ngspice's `wrdata` with `appendwrite`, `wr_singlescale` and `wr_vecnames` set. Each temperature block starts with the header `v-sweep celsius branch separation` and holds rows of vg in V, the temperature in °C, the branch current in A and V(X) - V(Y) in V. Each value is printed as `% .8e ` and each line ends with a newline. The script is run from the repository root and rewrites every synthetic `*.txt` file here:
+The files here are written by `generate.tcl` in this folder in the format of ngspice's `wrdata` with `appendwrite`, `wr_singlescale` and `wr_vecnames` set. Each temperature block starts with the header `time celsius branch separation` and holds rows of the sweep time in s (the bench ramps vg from VDD to 0 V over 1000 s), the temperature in °C, the branch current in A and V(X) - V(Y) in V. Each value is printed as `% .8e ` and each line ends with a newline. The script is run from the repository root and rewrites every synthetic `*.txt` file here:
 
     tclsh tests/cases/crossings/generate.tcl
 
@@ -14,7 +14,7 @@ Only points above 10 pA take part. A point counts as zero when |V(X) - V(Y)| is 
 
 ## Sweeps that pass
 
-Currents are in nA on the grid 1, 2, 5, 10, 20, 50, 100, 200, 400, 600, 700, 900, 1000, 1500 and 2000 unless points are added. The base curve is V(X) - V(Y) = 1e-7 I (800 - I) V with I in nA. Blocks are at 27 °C unless given. The vg column steps down by 50 mV from 1.8 V as the current rises and is not read by the check.
+Currents are in nA on the grid 1, 2, 5, 10, 20, 50, 100, 200, 400, 600, 700, 900, 1000, 1500 and 2000 unless points are added. The base curve is V(X) - V(Y) = 1e-7 I (800 - I) V with I in nA. Blocks are at 27 °C unless given. The first column steps by 50 as the current rises and is not read by the check.
 
 | file | content |
 |---|---|
@@ -78,20 +78,20 @@ The expected figures are as follows.
 
 ## Real cases
 
-`real_healthy.txt` and `real_no_m3.txt` are reduced from the crossing bench output on the bandgap schematic at tt, with and without the start-up device M3. They keep the header and every tenth row (vg in steps of 20 mV) of the blocks at -40, 27 and 125 °C. The figures below are those the check gives, with the points that set them.
+`real_healthy.txt` and `real_no_m3.txt` are reduced from the crossing bench output on the bandgap schematic at tt, with and without the start-up device M3. They keep the header and every tenth row of the blocks at -40, 27 and 125 °C. The transient takes short steps at its start, so the rows are dense at the lowest currents and about 20 mV of vg apart above them. The figures below are those the check gives, with the points that set them.
 
 | file | temperature (°C) | crossings | operating current (µA) | separation (mV) |
 |---|---|---|---|---|
-| `real_healthy.txt` | -40 | 1 | 0.8253 | 5.93 |
-| `real_healthy.txt` | 27 | 1 | 0.8045 | 6.094 |
-| `real_healthy.txt` | 125 | 1 | 0.7569 | 8.162 |
-| `real_no_m3.txt` | -40 | 2 | 0.8119 | 1.381 |
-| `real_no_m3.txt` | 27 | 2 | 0.793 | 1.395 |
-| `real_no_m3.txt` | 125 | 1 | 0.7461 | 4.268 |
+| `real_healthy.txt` | -40 | 1 | 0.8253 | 5.983 |
+| `real_healthy.txt` | 27 | 1 | 0.8046 | 6.25 |
+| `real_healthy.txt` | 125 | 1 | 0.7569 | 8.657 |
+| `real_no_m3.txt` | -40 | 2 | 0.8157 | 1.404 |
+| `real_no_m3.txt` | 27 | 2 | 0.793 | 1.46 |
+| `real_no_m3.txt` | 125 | 1 | 0.7441 | 4.606 |
 
-In the healthy design every operating current is interpolated across a sign change, for example at -40 °C between 811.9 nA (+1.769 mV) and 853.6 nA (-3.733 mV). The lowest points stay above their band, 3.8 µV at 17.3 pA against 17 nV at -40 °C. The separation is taken at the lowest point in the window, near 50 nA at -40 and 27 °C and at 44.3 nA at 125 °C.
+In the healthy design every operating current is interpolated across a sign change, for example at -40 °C between 803.7 nA (+2.837 mV) and 845.0 nA (-2.586 mV). The lowest points above the floor stay well outside their band, 2.75 µV at 11.0 pA against 11 nV at -40 °C.
 
-Without M3 the seven lowest points at -40 and 27 °C lie inside the zero band (5.5e-10 V at 17.3 pA at -40 °C). Each of these runs is one crossing at the bottom of the sweep, besides the operating one. At 125 °C the sweep ends at 1.29 nA, where the curve is still 53 µV against a band of 1.3 µV, so only the operating crossing is found. At -40 and 125 °C the operating current falls on a single point inside the band (811.9 nA at +0.504 mV and 746.1 nA at -0.365 mV). The separation is about a quarter of the healthy one at -40 and 27 °C.
+Without M3 the lowest points at -40 and 27 °C lie inside the zero band (0.27 nV at 11.0 pA at -40 °C), and each such run is one crossing at the bottom of the sweep, besides the operating one. At 125 °C the sweep ends at 1.29 nA, where the curve is still 53 µV against a band of 1.3 µV, so only the operating crossing is found. At -40 °C the operating current is interpolated between 803.7 nA (+1.552 mV) and 845.0 nA (-3.773 mV), and at 125 °C it falls on the point at 744.1 nA (-0.098 mV), inside its band. The separation is about a quarter of the healthy one at -40 and 27 °C.
 
 ## Inputs that fail
 
