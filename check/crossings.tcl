@@ -155,7 +155,7 @@ proc crossings::walk {points} {
             continue
         }
         if {$run ne {}} {
-            lappend found [list $previous $sign [nearest $run]]
+            lappend found [list $previous $sign [zero_of [concat [list $last] $run [list $point]]]]
             set run {}
         } elseif {$previous != 0 && $sign != $previous} {
             lassign $last branch_0 separation_0
@@ -167,9 +167,29 @@ proc crossings::walk {points} {
         set last $point
     }
     if {$run ne {}} {
-        lappend found [list $previous 0 [nearest $run]]
+        lappend found [list $previous 0 [zero_of [concat [list $last] $run]]]
     }
     return $found
+}
+
+# current where the values themselves change sign, interpolated, else
+# that of the point closest to zero
+proc crossings::zero_of {points} {
+    set points [lmap point $points {
+        if {$point eq {}} continue
+        set point
+    }]
+    foreach point_0 [lrange $points 0 end-1] point_1 [lrange $points 1 end] {
+        lassign $point_0 branch_0 separation_0
+        lassign $point_1 branch_1 separation_1
+        if {$separation_0 == 0} {
+            return $branch_0
+        }
+        if {$separation_0 * $separation_1 <= 0} {
+            return [expr {$branch_0 + ($branch_1 - $branch_0) * $separation_0 / ($separation_0 - $separation_1)}]
+        }
+    }
+    return [nearest $points]
 }
 
 # current of the point closest to zero, the lowest current on a tie

@@ -59,6 +59,10 @@ test crossings-band-inside {-99.9 uV at 100 nA, inside the zero band} -body {
     crossings_case band_inside
 } -result {0 {{temp 27 crossings 2 operating_ua 0.7875 separation_mv -0.0999} {crossings_min = 2} {crossings_max = 2} {separation_mv = -0.0999}} {}}
 
+test crossings-operating-in-band {operating crossing through two points inside the band} -body {
+    crossings_case operating_in_band
+} -result {0 {{temp 27 crossings 1 operating_ua 0.8 separation_mv 3.75} {crossings_min = 1} {crossings_max = 1} {separation_mv = 3.7500}} {}}
+
 test crossings-band-outside {-100.1 uV at 100 nA, outside the zero band} -body {
     crossings_case band_outside
 } -result {0 {{temp 27 crossings 3 operating_ua 0.7875 separation_mv -0.1001} {crossings_min = 3} {crossings_max = 3} {separation_mv = -0.1001}} {}}
@@ -108,7 +112,7 @@ test crossings-real-healthy {one crossing at -40, 27 and 125 C} -body {
 
 test crossings-real-no-m3 {start-up device removed, a touch at the lowest currents} -body {
     crossings_case real_no_m3
-} -result {0 {{temp -40 crossings 2 operating_ua 0.8157 separation_mv 1.404} {temp 27 crossings 2 operating_ua 0.793 separation_mv 1.46} {temp 125 crossings 1 operating_ua 0.7441 separation_mv 4.606} {crossings_min = 1} {crossings_max = 2} {separation_mv = 1.4038}} {}}
+} -result {0 {{temp -40 crossings 2 operating_ua 0.8157 separation_mv 1.404} {temp 27 crossings 2 operating_ua 0.793 separation_mv 1.46} {temp 125 crossings 1 operating_ua 0.7434 separation_mv 4.606} {crossings_min = 1} {crossings_max = 2} {separation_mv = 1.4038}} {}}
 
 # inputs that must fail
 test crossings-missing {no such file} -body {

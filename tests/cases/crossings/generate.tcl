@@ -64,6 +64,7 @@ write_case plateau [block 27 [change $base 2 5e-7 5 -5e-7 10 2e-7 20 -3e-7 50 -8
 write_case floor_below [block 27 [change $base 0.005 1e-6 0.009 -1e-6 0.01 -1e-6]]
 write_case floor_above [block 27 [change $base 0.011 -1e-6]]
 write_case band_inside [block 27 [change $base 100 -9.99e-5]]
+write_case operating_in_band [block 27 [curve {1e-7 * $i * (800 - $i)} [concat $grid 780 795 805]]]
 write_case band_outside [block 27 [change $base 100 -1.001e-4]]
 write_case order_rising [concat [block -40 $base] [block 125 $two_crossings]]
 write_case order_falling [concat [block 125 $two_crossings] [block -40 $base]]

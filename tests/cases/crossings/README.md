@@ -10,11 +10,11 @@ Given the two full bench outputs as arguments, the healthy one first, it also re
 
 ## Rules applied
 
-Only points above 10 pA take part. A point counts as zero when |V(X) - V(Y)| is at most 1 µV per nA of its branch current, and as + or - otherwise. Along the points in order of current, each run of zero points is one crossing, and so is each sign change between two neighbouring nonzero points. The operating current is taken at the highest crossing that has + as the nearest nonzero sign below and - above. Across a sign change it is the zero of the line through the two points, and in a zero run it is the current of the point with the least |V(X) - V(Y)|. The separation is the least V(X) - V(Y) over the points from 5 % to 80 % of the operating current, or over all points when there is no operating current. Detail lines show four significant digits, and the last figure is printed with four decimals.
+Only points above 10 pA take part. A point counts as zero when |V(X) - V(Y)| is at most 1 µV per nA of its branch current, and as + or - otherwise. Along the points in order of current, each run of zero points is one crossing, and so is each sign change between two neighbouring nonzero points. The operating current is taken at the highest crossing that has + as the nearest nonzero sign below and - above. Across a sign change it is the zero of the line through the two points. For a zero run it is the zero of the line through the two neighbouring points, in the run or just outside it, where V(X) - V(Y) itself changes sign, and the current of the point with the least |V(X) - V(Y)| when it does not change sign. The separation is the least V(X) - V(Y) over the points from 5 % to 80 % of the operating current, or over all points when there is no operating current. Detail lines show four significant digits, and the last figure is printed with four decimals.
 
 ## Sweeps that pass
 
-Currents are in nA on the grid 1, 2, 5, 10, 20, 50, 100, 200, 400, 600, 700, 900, 1000, 1500 and 2000 unless points are added. The base curve is V(X) - V(Y) = 1e-7 I (800 - I) V with I in nA. Blocks are at 27 °C unless given. The first column steps by 50 as the current rises and is not read by the check.
+Currents are in nA on the grid 1, 2, 5, 10, 20, 50, 100, 200, 400, 600, 700, 900, 1000, 1500 and 2000 unless points are added. The base curve is V(X) - V(Y) = 1e-7 I (800 - I) V with I in nA. Blocks are at 27 °C unless given. The first column starts at 1.8 and falls by 0.05 per row, and is not read by the check.
 
 | file | content |
 |---|---|
@@ -91,7 +91,7 @@ The expected figures are as follows.
 
 In the healthy design every operating current is interpolated across a sign change, for example at -40 °C between 803.7 nA (+2.837 mV) and 845.0 nA (-2.586 mV). The lowest points above the floor stay well outside their band, 2.75 µV at 11.0 pA against 11 nV at -40 °C.
 
-Without M3 the lowest points at -40 and 27 °C lie inside the zero band (0.27 nV at 11.0 pA at -40 °C), and each such run is one crossing at the bottom of the sweep, besides the operating one. At 125 °C the sweep ends at 1.29 nA, where the curve is still 53 µV against a band of 1.3 µV, so only the operating crossing is found. At -40 °C the operating current is interpolated between 803.7 nA (+1.552 mV) and 845.0 nA (-3.773 mV), and at 125 °C it falls on the point at 744.1 nA (-0.098 mV), inside its band. The separation is about a quarter of the healthy one at -40 and 27 °C.
+Without M3 the lowest points at -40 and 27 °C lie inside the zero band (0.27 nV at 11.0 pA at -40 °C), and each such run is one crossing at the bottom of the sweep, besides the operating one. At 125 °C the sweep ends at 1.29 nA, where the curve is still 53 µV against a band of 1.3 µV, so only the operating crossing is found. At -40 °C the operating current is interpolated between 803.7 nA (+1.552 mV) and 845.0 nA (-3.773 mV), and at 125 °C the point at 744.1 nA (-0.098 mV) lies inside its band, so the crossing is interpolated between it and 709.3 nA (+4.497 mV), at 743.4 nA. The separation is about a quarter of the healthy one at -40 and 27 °C.
 
 ## Inputs that fail
 
