@@ -453,32 +453,33 @@ proc report {results caps counts titles} {
     list_table "Capacitance to ground at -40 \u00b0C, schematic at 30 us" {Item Bias Capacitance} $rows
 }
 
-# main
-
-if {$argc != 2} {
-    puts stderr "usage: tclsh ramp.tcl NETLIST BUILD"
-    exit 2
-}
-lassign $argv netlist build
-fconfigure stdout -encoding utf-8
-set deck [file join [file dirname [file normalize [info script]]] ramp.spice]
-set lines [read_netlist $netlist]
-set counts [dict create x [units $lines XMD1] d2 [units $lines XMD2]]
-
-set results {}
-set titles {}
-dict for {name variant} $variants {
-    lassign $variant title edits
-    if {$name eq "cap_x" && [dict get $results schematic peak] <= $fix_threshold} {
-        continue
+# tests source the procedures without running the study
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argc != 2} {
+        puts stderr "usage: tclsh ramp.tcl NETLIST BUILD"
+        exit 2
     }
-    set folder [file join $build $name]
-    simulate $folder $lines $edits $deck
-    dict set results $name [ramp_figures [file join $folder ramp.txt]]
-    dict set titles $name $title
-}
-set caps [cap_figures [file join $build schematic caps.txt]]
-report $results $caps $counts $titles
-if {![dict exists $results cap_x]} {
-    puts "V(Y) - V(X) stays within [format %.0f [expr {$fix_threshold * 1e3}]] mV, so no fix was run."
+    lassign $argv netlist build
+    fconfigure stdout -encoding utf-8
+    set deck [file join [file dirname [file normalize [info script]]] ramp.spice]
+    set lines [read_netlist $netlist]
+    set counts [dict create x [units $lines XMD1] d2 [units $lines XMD2]]
+
+    set results {}
+    set titles {}
+    dict for {name variant} $variants {
+        lassign $variant title edits
+        if {$name eq "cap_x" && [dict get $results schematic peak] <= $fix_threshold} {
+            continue
+        }
+        set folder [file join $build $name]
+        simulate $folder $lines $edits $deck
+        dict set results $name [ramp_figures [file join $folder ramp.txt]]
+        dict set titles $name $title
+    }
+    set caps [cap_figures [file join $build schematic caps.txt]]
+    report $results $caps $counts $titles
+    if {![dict exists $results cap_x]} {
+        puts "V(Y) - V(X) stays within [format %.0f [expr {$fix_threshold * 1e3}]] mV, so no fix was run."
+    }
 }
