@@ -2,6 +2,9 @@
 namespace eval mismatch {
     variable band 0.01
     variable limit_us 20.0
+
+    # a VREF on the band edge stays inside despite rounding
+    variable rounding 1e-9
 }
 
 proc mismatch::fail {message} {
@@ -29,7 +32,8 @@ proc mismatch::final_state {path} {
 
 proc mismatch::outside {vref target} {
     variable band
-    return [expr {abs($vref - $target) > $band * $target}]
+    variable rounding
+    return [expr {abs($vref - $target) > ($band + $rounding) * $target}]
 }
 
 proc mismatch::start_time {path} {

@@ -246,6 +246,9 @@ proc read_columns {path names} {
             if {![string is double -strict $value]} {
                 fail "$path: not a number: $value"
             }
+            if {[regexp -nocase {nan|inf} $value]} {
+                fail "$path: not a finite number: $value"
+            }
             lappend column($name) $value
         }
     }
@@ -293,7 +296,7 @@ proc between {time0 value0 time1 value1 level} {
     if {$value1 == $value0} {
         return $time1
     }
-    return [expr {$time0 + ($level - $value0) * ($time1 - $time0) / ($value1 - $value0)}]
+    return [expr {$time0 + ($level - $value0) * double($time1 - $time0) / ($value1 - $value0)}]
 }
 
 proc ramp_figures {path} {
