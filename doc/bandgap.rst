@@ -190,8 +190,18 @@ mirrors reach their operating current, and ``k`` then rises close to VDD,
 which turns MK fully off. Removing MK from the schematic moves VREF by at
 most 13 uV from -40 to 125 °C at tt (``make -C study/bandgap_review`` at
 commit d7fe234). MK acts on ``vg`` only, and no current that follows VDD
-reaches X or Y. The start-up bench and the crossing analysis belong to the
-next stage of the work.
+reaches X or Y.
+
+M3 adds 12.5 % of the M1 current into X, so that V(X) stays above V(Y) at
+every current below the operating point and the loop can settle only at
+the intended crossing. With the loop broken at ``vg`` the branch curves
+cross once besides zero at every corner from -40 to 125 °C and in each of
+30 mismatch samples, with V(X) - V(Y) at least 4.83 mV from 5 to 80 % of
+the operating current (3.86 mV in the worst sample). After a supply ramp
+of 1 us VREF settles within 1 % in 12.4 us at worst (ff_hot_low, 125 °C),
+and on a ramp of 1 ms it has settled before VDD is valid. The benches, the
+planted faults and the supply ramp study are described in *Start-up and
+crossing study*.
 
 Pins
 ----
@@ -331,7 +341,9 @@ Results
 
 The rows of the specification were run with ``signoff run
 signoff/bandgap.toml`` at commit 6782d74, which holds the schematic to each
-row at every corner of the locked limits (``ROW/schematic``). The other
+row at every corner of the locked limits (``ROW/schematic``). The start-up,
+crossing and separation rows were run the same way at commit COMMIT_RUN,
+on the same schematic. The other
 figures come from ``signoff sim signoff/bandgap.toml BENCH`` at the same
 commit, over the five corners and, where the row asks for it, at -40, 27 and
 125 °C. The worst case is the one nearest its limit, or the extreme where a
@@ -371,6 +383,21 @@ figure has no limit.
      - 67.7 °, ss_cold_high
      - 45 °
      - loop
+   * - start-up time
+     - 6.33 us (1 us ramp)
+     - 12.42 us, ff_hot_low, 125 °C, 1 us ramp; 0 on every 1 ms ramp
+     - 20 us
+     - startup
+   * - crossings besides zero
+     - 1
+     - 1 at every corner and temperature, and in each of 30 samples
+     - exactly 1
+     - crossing
+   * - least V(X) - V(Y) from 5 to 80 % of the operating current
+     - 4.95 mV (least over temperature)
+     - 4.83 mV, ss_cold, -25 °C; 3.86 mV over the 30 samples
+     - goal 1.75 mV
+     - crossing
    * - VREF
      - 0.689 V
      - 0.664 V (ff_hot_low, 125 °C) to 0.712 V (ss_cold_high, 125 °C)
@@ -474,6 +501,16 @@ into ``build/benches/``. Every bench loads VREF with 1 pF and IREF with a
        ``vg`` with the loop closed, and in a second instance whose X and Y
        are held at AC ground by 1 F, give T = Z_held / Z_closed - 1
      - ``pm_deg``, ``fc_hz``, ``dc_gain_db``
+   * - startup
+     - operating point with ``vg`` pulled down and released, then a transient
+       from a supply ramp of 1 us or 1 ms at -40, 0, 27 and 125 °C, written
+       with ``wrdata`` and read by ``check/settle.tcl``
+     - ``vref_target_v``, ``t_start_us``
+   * - crossing
+     - ``vg`` forced from VDD to 0 V in a 1000 s transient at every 5 °C
+       from -40 to 125 °C and at 27 °C, 30 mismatch samples at tt, read by
+       ``check/crossings.tcl``
+     - ``crossings_min``, ``crossings_max``, ``separation_mv``
 
 ``check/boxtc.tcl`` takes the box coefficient as (max VREF - min VREF) /
 (VREF at 27 °C × 165 K), with VREF at 27 °C interpolated when the sweep has
@@ -485,9 +522,10 @@ parabola case in the README there.
 Not done yet
 ------------
 
-The start-up and crossing benches, the planted faults, the layout and the
-sign-off on the extracted netlist are not built. Their rows are listed in
-``signoff/pending``.
+The layout and the sign-off on the extracted netlist are not built. Their
+rows are listed in ``signoff/pending``, and so is the start-up entry of the
+M3 fault, which the schematic does not fail (*Start-up and crossing
+study*).
 
 Two points bear on the layout. The input pair has its n-well on VDD, while
 ``prim_ccpair`` ties the n-well to the common source, so the bandgap needs

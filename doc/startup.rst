@@ -407,4 +407,51 @@ netlist of the schematic patched with ``m3_removed.patch``
 runs whose VREF ends outside ±1 % of its target, and the runs over 20 us.
 Each sample's target is its own forced-on operating point.
 
-MISMATCH_TABLE
+The figures below were run at commit 6d5eee2 with ``make -C study/startup
+mismatch``. The tally's later change, which keeps a VREF exactly on the
+band edge inside, moves none of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, -40 °C, 1 us ramp
+     - M3
+     - Runs
+     - Ended outside the band
+     - Over 20 us
+     - Worst start-up time
+   * - tt
+     - present
+     - 300
+     - 0
+     - 0
+     - 7.23 us (sample 148)
+   * - ss_cold
+     - present
+     - 300
+     - 0
+     - 0
+     - 8.92 us (sample 260)
+   * - tt
+     - removed
+     - 300
+     - 0
+     - 0
+     - 7.01 us (sample 251)
+   * - ss_cold
+     - removed
+     - 300
+     - 0
+     - 0
+     - 9.30 us (sample 249)
+
+No run ends away from its operating point, with M3 or without it. Without
+M3 half of the 30 crossing samples at tt show a second crossing at low
+current, yet every start-up passes through it, because the kick device
+holds ``vg`` down until the mirrors carry 43 to 73 % of the operating
+current (*Design review*, release of the kick), above any of those
+crossings. Start-up therefore rests on MK, and
+M3 keeps the crossing count and the separation that the specification
+asks for. A die whose extra crossing lay above the release of the kick
+would not be rescued, and none of the 600 runs without M3 ended at such a
+crossing.
