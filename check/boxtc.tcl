@@ -1,5 +1,8 @@
 # tclsh check/boxtc.tcl FILE
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval boxtc {
+    namespace path ::wrdata
     variable cold -40.0
     variable hot 125.0
     variable room 27.0
@@ -13,38 +16,8 @@ proc boxtc::fail {message} {
     return -code error -errorcode {BOXTC INPUT} $message
 }
 
-proc boxtc::number {field} {
-    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $field]
-}
-
-proc boxtc::not_finite {field} {
-    return [regexp -nocase {^[-+]?(nan|inf|infinity)$} $field]
-}
-
-proc boxtc::excerpt {line} {
-    set line [string trim $line]
-    if {[string length $line] > 60} {
-        set line "[string range $line 0 56]..."
-    }
-    return $line
-}
-
 proc boxtc::read_points {path} {
-    if {![file exists $path]} {
-        fail "no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        fail "no data, the file is empty"
-    }
-
-    # ngspice ends every line it writes, so a last line without an end
-    # was cut short even when it still reads as two numbers
-    if {[string index $text end] ne "\n"} {
-        fail "the last line has no line end, the file was cut short"
-    }
+    set text [read_text $path]
 
     set points {}
     set number 0
@@ -76,10 +49,6 @@ proc boxtc::read_points {path} {
         lappend points {*}$pair
     }
     return $points
-}
-
-proc boxtc::show {value} {
-    return [format %.9g $value]
 }
 
 # the sample at a temperature, or a point interpolated between its neighbours
@@ -164,7 +133,7 @@ if {[llength $argv] != 1} {
 }
 set path [lindex $argv 0]
 if {[catch {boxtc::figures [boxtc::read_points $path]} result options]} {
-    if {[dict get $options -errorcode] ne {BOXTC INPUT}} {
+    if {![wrdata::input_error $options]} {
         set result "check stopped, $result"
     }
     puts stderr "boxtc: $path: $result"

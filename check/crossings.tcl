@@ -1,5 +1,8 @@
 # tclsh check/crossings.tcl FILE
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval crossings {
+    namespace path ::wrdata
     variable header {time celsius branch separation}
 
     # below this branch current the separation is numerical noise
@@ -18,14 +21,6 @@ proc crossings::fail {message} {
     return -code error -errorcode {CROSSINGS INPUT} $message
 }
 
-proc crossings::number {field} {
-    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $field]
-}
-
-proc crossings::not_finite {field} {
-    return [regexp -nocase {^[-+]?(nan|inf|infinity)$} $field]
-}
-
 proc crossings::excerpt {line} {
     set line [string trim $line]
     if {[string length $line] > 70} {
@@ -34,31 +29,13 @@ proc crossings::excerpt {line} {
     return $line
 }
 
-proc crossings::show {value} {
-    return [format %.9g $value]
-}
-
 # temperature, then a list of branch current and separation pairs, for
 # each block in the order of the file
 proc crossings::read_blocks {path} {
     variable header
     variable leakage
 
-    if {![file exists $path]} {
-        fail "no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        fail "no data, the file is empty"
-    }
-
-    # ngspice ends every line it writes, so a last line without an end
-    # was cut short even when it still reads as four numbers
-    if {[string index $text end] ne "\n"} {
-        fail "the last line has no line end, the file was cut short"
-    }
+    set text [read_text $path]
 
     set blocks {}
     set start 0
@@ -277,7 +254,7 @@ if {[llength $argv] != 1} {
 }
 set path [lindex $argv 0]
 if {[catch {crossings::figures [crossings::read_blocks $path]} result options]} {
-    if {[dict get $options -errorcode] ne {CROSSINGS INPUT}} {
+    if {![wrdata::input_error $options]} {
         set result "check stopped, $result"
     }
     puts stderr "crossings: $path: $result"

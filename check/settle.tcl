@@ -1,5 +1,8 @@
 # tclsh check/settle.tcl FILE
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval settle {
+    namespace path ::wrdata
     variable header {time v(VDD) v(VREF) vref_target}
     variable supply 1.62
     variable valid 0.99
@@ -17,43 +20,9 @@ proc settle::fail {message} {
     return -code error -errorcode {SETTLE INPUT} $message
 }
 
-proc settle::number {field} {
-    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $field]
-}
-
-proc settle::not_finite {field} {
-    return [regexp -nocase {^[-+]?(nan|inf|infinity)$} $field]
-}
-
-proc settle::excerpt {line} {
-    set line [string trim $line]
-    if {[string length $line] > 60} {
-        set line "[string range $line 0 56]..."
-    }
-    return $line
-}
-
-proc settle::show {value} {
-    return [format %.9g $value]
-}
-
 proc settle::read_rows {path} {
     variable header
-    if {![file exists $path]} {
-        fail "no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        fail "no data, the file is empty"
-    }
-
-    # ngspice ends every line it writes, so a last line without an end
-    # was cut short even when it still reads as four numbers
-    if {[string index $text end] ne "\n"} {
-        fail "the last line has no line end, the file was cut short"
-    }
+    set text [read_text $path]
 
     set lines [split [string range $text 0 end-1] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
@@ -189,7 +158,7 @@ if {[llength $argv] != 1} {
 }
 set path [lindex $argv 0]
 if {[catch {settle::figures [settle::read_rows $path]} result options]} {
-    if {[dict get $options -errorcode] ne {SETTLE INPUT}} {
+    if {![wrdata::input_error $options]} {
         set result "check stopped, $result"
     }
     puts stderr "settle: $path: $result"
