@@ -21,14 +21,6 @@ proc crossings::fail {message} {
     return -code error -errorcode {CROSSINGS INPUT} $message
 }
 
-proc crossings::excerpt {line} {
-    set line [string trim $line]
-    if {[string length $line] > 70} {
-        set line "[string range $line 0 66]..."
-    }
-    return $line
-}
-
 # temperature, then a list of branch current and separation pairs, for
 # each block in the order of the file
 proc crossings::read_blocks {path} {
@@ -67,7 +59,7 @@ proc crossings::read_blocks {path} {
             }
         }
         if {[llength $fields] > 0 && $numeric == 0} {
-            fail "line $number is not the header '$header': '[excerpt $line]'"
+            fail "line $number is not the header '$header': '[excerpt $line 70]'"
         }
         if {!$start} {
             fail "line $number comes before any header '$header'"
@@ -75,11 +67,11 @@ proc crossings::read_blocks {path} {
 
         # row
         if {[llength $fields] != 4 || $numeric != 4} {
-            fail "line $number is not four numbers: '[excerpt $line]'"
+            fail "line $number is not four numbers: '[excerpt $line 70]'"
         }
         set values [lmap field $fields {
             if {[not_finite $field] || !(double($field) > -Inf && double($field) < Inf)} {
-                fail "line $number holds a value that is not finite: '[excerpt $line]'"
+                fail "line $number holds a value that is not finite: '[excerpt $line 70]'"
             }
             expr {double($field)}
         }]

@@ -13,10 +13,10 @@ proc wrdata::not_finite {field} {
     return [regexp -nocase {^[-+]?(nan|inf|infinity)$} $field]
 }
 
-proc wrdata::excerpt {line} {
+proc wrdata::excerpt {line {width 60}} {
     set line [string trim $line]
-    if {[string length $line] > 60} {
-        set line "[string range $line 0 56]..."
+    if {[string length $line] > $width} {
+        set line "[string range $line 0 [expr {$width - 4}]]..."
     }
     return $line
 }
