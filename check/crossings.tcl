@@ -127,10 +127,7 @@ proc crossings::walk {points} {
             lappend found [list $previous $sign [zero_of [concat [list $last] $run [list $point]]]]
             set run {}
         } elseif {$previous != 0 && $sign != $previous} {
-            lassign $last branch_0 separation_0
-            lassign $point branch_1 separation_1
-            set branch [expr {$branch_0 + ($branch_1 - $branch_0) * $separation_0 / ($separation_0 - $separation_1)}]
-            lappend found [list $previous $sign $branch]
+            lappend found [list $previous $sign [zero_of [list $last $point]]]
         }
         set previous $sign
         set last $point

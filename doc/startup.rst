@@ -156,10 +156,11 @@ V(X) - V(Y) at 40 nA (5 % of the operating current) has a sigma of
 takes part in it. At that current the elements carry almost nothing, so
 the sigma is mostly the mirror mismatch between M1 with M3 and M2, about
 1.3 % of current. The goal is 3.5 times that sigma, the factor by which the
-M3 share was sized. Sign-off reads goals only from row figures, so
-``signoff/bandgap.toml`` carries a stretch row ``separation`` with the same
-bound, which gives the goal its figure and the margin fault an item to
-fail.
+M3 share was sized. Sign-off reads goals only from row figures, and a
+planted fault can fail neither a goal nor a stretch row, so
+``signoff/bandgap.toml`` adds a row of the project's own, ``separation``,
+with the same bound. It gives the goal its figure and the margin fault an
+item to fail, and it will hold the extracted netlist as well.
 
 Planted faults
 --------------
@@ -226,8 +227,9 @@ that each puts into X and Y. Three variants are run:
   from VDD to X, which the driver runs only when V(Y) - V(X) of the
   schematic exceeds 10 mV.
 
-CX was sized by hand to give X the capacitance to ground of the D2 node, so
-that equal charge from the ramp would move both nodes alike. At the node
+CX was sized from a hand calculation to give X the capacitance to ground
+of the D2 node, so that equal charge from the ramp would move both nodes
+alike. At the node
 voltages of the schematic at 30 us, X carries XDW1 (243 fF) and three
 element units of 59 fF, 420 fF in all, and the D2 node carries XDW2
 (247 fF) and 24 units of 43 fF, 1275 fF in all. The difference of 855 fF is

@@ -1,6 +1,6 @@
 # Start-up study cases
 
-The start-up study repeats the sign-off startup bench with mismatch for 300 samples. Each sample runs in its own folder, named after the corner and conditions with `_sample_N` at the end, which holds the trace `startup.txt` and the log `post.log` of `check/settle.tcl`. `study/startup/mismatch.tcl` reads the last row of every trace and the start-up time of every log and sums them up. `study/startup/ramp.tcl` runs the supply ramp study and measures its wrdata tables with a few level-crossing procedures. The files here are small and were written by hand, and the tests in `tests/startup_study.test` call the procedures of both scripts in a child tclsh that has sourced the script.
+The start-up study repeats the sign-off startup bench with mismatch for 300 samples. Each sample runs in its own folder, named after the corner and conditions with `_sample_N` at the end, which holds the trace `startup.txt` and the log `post.log` of `check/settle.tcl`. `study/startup/mismatch.tcl` reads the last row of every trace and the start-up time of every log and sums them up. `study/startup/ramp.tcl` runs the supply ramp study and measures its wrdata tables with a few level-crossing procedures. The files here are small and are not generated, and the tests in `tests/startup_study.test` call the procedures of both scripts in a child tclsh that has sourced the script.
 
 ## Traces
 
