@@ -197,7 +197,7 @@ every current below the operating point and the loop can settle only at
 the intended crossing. With the loop broken at ``vg`` the branch curves
 cross once besides zero at every corner from -40 to 125 °C and in each of
 30 mismatch samples, with V(X) - V(Y) at least 4.83 mV from 5 to 80 % of
-the operating current (3.86 mV in the worst sample). After a supply ramp
+the operating current (3.88 mV in the worst sample). After a supply ramp
 of 1 us VREF settles within 1 % in 12.4 us at worst (ff_hot_low, 125 °C),
 and on a ramp of 1 ms it has settled before VDD is valid. The benches, the
 planted faults and the supply ramp study are described in *Start-up and
@@ -342,7 +342,7 @@ Results
 The rows of the specification were run with ``signoff run
 signoff/bandgap.toml`` at commit 6782d74, which holds the schematic to each
 row at every corner of the locked limits (``ROW/schematic``). The start-up,
-crossing and separation rows were run the same way at commit COMMIT_RUN,
+crossing and separation rows were run the same way at commit d32b5e2,
 on the same schematic. The other
 figures come from ``signoff sim signoff/bandgap.toml BENCH`` at the same
 commit, over the five corners and, where the row asks for it, at -40, 27 and
@@ -395,7 +395,7 @@ figure has no limit.
      - crossing
    * - least V(X) - V(Y) from 5 to 80 % of the operating current
      - 4.95 mV (least over temperature)
-     - 4.83 mV, ss_cold, -25 °C; 3.86 mV over the 30 samples
+     - 4.83 mV, ss_cold, -25 °C; 3.88 mV over the 30 samples
      - goal 1.75 mV
      - crossing
    * - VREF

@@ -13,7 +13,7 @@ of the branch curves. Their figures are read by ``check/settle.tcl`` and
 ``check/crossings.tcl``.
 
 Every sign-off figure below comes from ``signoff run
-signoff/bandgap.toml`` at commit COMMIT_RUN on the schematic
+signoff/bandgap.toml`` at commit d32b5e2 on the schematic
 (``xschem/bandgap.sch``, unchanged since commit bcbb00a). The study
 figures name their own commands.
 
@@ -130,7 +130,7 @@ capacitances is far below the 10 pA floor.
      - -25 °C
    * - ff_hot
      - 1
-     - 5.046 mV
+     - 5.058 mV
      - 15 °C
    * - ff_hot_low
      - 1
@@ -138,11 +138,11 @@ capacitances is far below the 10 pA floor.
      - -30 °C
    * - ss_cold_high
      - 1
-     - 4.898 mV
+     - 4.914 mV
      - 27 °C
    * - tt, 30 mismatch samples
      - 1 in every sample
-     - 3.86 to 6.00 mV, sigma 0.51 mV
+     - 3.88 to 6.00 mV, sigma 0.49 mV
      -
 
 The operating crossing at 27 °C and tt lies between 804.01 nA
@@ -185,11 +185,12 @@ runs the rows it must fail.
        settled 1.0 to 1.2 % lower
    * - the same patch
      - the separation goal, through the separation row
-     - RESULT_MARGIN
+     - caught: 0.90 to 0.97 mV at the five corners, against 1.75 mV
    * - ``mk_removed.patch``, the kick device removed
      - startup_time
-     - caught: no start within the run on the 1 us ramp at -40, 0 and
-       27 °C at every corner except ff_hot, 13.7 to 43.4 us at 125 °C
+     - caught: on the 1 us ramp no run at -40 °C settles within the 50 us
+       of the run, nor at 0 and 27 °C except at ff_hot (29.9 and 23.5 us),
+       and at 125 °C the runs take 13.7 to 43.4 us
    * - ``ptat_ratio.patch``, D2 as 12 of its 24 units
      - tempco
      - caught: 582.7 to 584.1 ppm/°C at tt
