@@ -195,7 +195,7 @@ runs the rows it must fail.
      - tempco
      - caught: 582.7 to 584.1 ppm/°C at tt
 
-Without M3 and with nominal models, the curve at -40 to 40 °C comes within
+Without M3 and with nominal models, the curve at -40 to 30 °C comes within
 the zero band at its lowest currents (0.27 nV at 11 pA at -40 °C and tt),
 so the crossing bench already counts two crossings there.
 
