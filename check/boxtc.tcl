@@ -12,10 +12,6 @@ namespace eval boxtc {
     variable tolerance 1e-6
 }
 
-proc boxtc::fail {message} {
-    return -code error -errorcode {BOXTC INPUT} $message
-}
-
 proc boxtc::read_points {path} {
     set text [read_text $path]
 

@@ -17,10 +17,6 @@ namespace eval crossings {
     variable window_high 0.8
 }
 
-proc crossings::fail {message} {
-    return -code error -errorcode {CROSSINGS INPUT} $message
-}
-
 # temperature, then a list of branch current and separation pairs, for
 # each block in the order of the file
 proc crossings::read_blocks {path} {

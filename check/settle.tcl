@@ -16,10 +16,6 @@ namespace eval settle {
     variable slack 1e-9
 }
 
-proc settle::fail {message} {
-    return -code error -errorcode {SETTLE INPUT} $message
-}
-
 proc settle::read_rows {path} {
     variable header
     set text [read_text $path]

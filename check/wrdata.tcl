@@ -1,4 +1,5 @@
-# input helpers shared by the checks that read ngspice wrdata files
+# input helpers and the input error shared by the checks that read
+# ngspice wrdata files
 namespace eval wrdata {}
 
 proc wrdata::fail {message} {
@@ -45,5 +46,5 @@ proc wrdata::read_text {path} {
 }
 
 proc wrdata::input_error {options} {
-    return [string match {* INPUT} [dict get $options -errorcode]]
+    return [expr {[dict get $options -errorcode] eq {WRDATA INPUT}}]
 }
