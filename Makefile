@@ -3,7 +3,7 @@ export PDK_ROOT
 PDK ?= sky130A
 export PDK
 
-CELLS := prim_guardring prim_ccpair prim_mirror prim_resarray prim_caparray
+CELLS := prim_guardring prim_ccpair prim_mirror prim_resarray prim_caparray prim_dtmos
 BLOCKS := bandgap
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

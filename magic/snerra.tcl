@@ -27,7 +27,7 @@ namespace eval snerra {
     variable library [file join [file dirname [file normalize [info script]]] snerra]
 }
 
-foreach part {checks paint tags drc fingers rows rings guardring ccpair mirror resarray caparray} {
+foreach part {checks paint tags drc fingers rows rings guardring ccpair mirror resarray caparray dtmos} {
     source [file join $snerra::library $part.tcl]
 }
 unset part

@@ -1,8 +1,8 @@
 # Paints taps of the given kind whose outer edge is the box: a closed
 # ring, or only its left and right sides when closed is 0, and a full
 # height column at each x of columns. An n ring gets an n-well over the
-# whole box.
-proc snerra::draw_ring {kind bbox width {columns {}} {closed 1}} {
+# whole box unless well is 0.
+proc snerra::draw_ring {kind bbox width {columns {}} {closed 1} {well 1}} {
     variable tap_width
     lassign $bbox x0 y0 x1 y1
     set ix0 [expr {$x0 + $width}]
@@ -13,7 +13,7 @@ proc snerra::draw_ring {kind bbox width {columns {}} {closed 1}} {
     # the p+ implant reaches 0.125 beyond the tap, the n-well 0.2
     set grow [expr {$kind eq "n" ? 0.2 : 0.125}]
     set extent [list [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]]
-    if {$kind eq "n"} {
+    if {$kind eq "n" && $well} {
         paint_box nwell {*}$extent
     }
 
