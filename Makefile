@@ -13,6 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_
 
 BENCHES := $(patsubst xschem/tb/%.sch,build/benches/%.spice,$(wildcard xschem/tb/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all netlists benches layouts check signoff test figures clean
@@ -20,7 +21,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 all: netlists benches layouts
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 benches: $(BENCHES)
 
@@ -30,6 +31,12 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# the LVS view leaves out what Magic does not extract (lvs_ignore=open)
+build/lvs/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set lvs_ignore 1' -o $(CURDIR)/build/lvs $< > build/lvs/$*.log 2>&1
+	@test -s $@ || { cat build/lvs/$*.log; echo "xschem wrote no LVS netlist for $*"; exit 1; }
 
 build/benches/%.spice: xschem/tb/%.sch xschem/xschemrc $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p $(@D)

@@ -21,10 +21,10 @@ C {devices/lab_pin.sym} 420 -130 0 0 {name=l9 lab=x}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l10 lab=x}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l11 lab=x}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l12 lab=x}
-C {sky130_fd_pr/diode.sym} 600 -100 0 0 {name=DW1 model=model__parasitic__diode_ps2dn area=1197.45 perim=196.08 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 600 -100 0 0 {name=DW1 model=model__parasitic__diode_ps2dn area=1212.69 perim=197.4 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=l13 lab=x}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/diode.sym} 800 -100 0 0 {name=DW2 model=model__parasitic__diode_ps2dn area=1197.45 perim=196.08 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 800 -100 0 0 {name=DW2 model=model__parasitic__diode_ps2dn area=1212.69 perim=197.4 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -130 0 0 {name=l15 lab=d2}
 C {devices/lab_pin.sym} 800 -70 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1000 -100 0 0 {name=R0[9:0] L=39.3 model=res_high_po_0p69 spiceprefix=X mult=1}

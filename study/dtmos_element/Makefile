@@ -12,7 +12,7 @@ SEARCH := 8 9 10 11 12 13
 SEARCHES := $(foreach unit,$(UNITS),$(SEARCH:%=$(BUILD)/tt/search_$(unit)_%/search.txt))
 RESULTS := $(foreach corner,$(CORNERS),$(DECKS:%=$(BUILD)/$(corner)/%.txt)) $(SEARCHES)
 
-.PHONY: all clean
+.PHONY: all clean extracted
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -58,6 +58,14 @@ $(BUILD)/%.txt: $(BUILD)/%.spice $(BUILD)/$$(dir $$*)models.spice
 	cd $(@D) && ngspice -b $(*F).spice > $(*F).log 2>&1 || { cat $(*F).log; exit 1; }
 	@! grep -i "^error" $(BUILD)/$*.log
 	@test -s $@
+
+# prim_dtmos after extraction against its schematic, and the junction
+# values of every extracted finger against the drawn ones
+extracted:
+	cd ../.. && $(MAKE) build/gds/prim_dtmos.gds build/lvs/prim_dtmos.spice build/benches/dtmos.spice
+	cd ../.. && signoff extract signoff/primitives.toml prim_dtmos
+	cd ../.. && tclsh check/junctions.tcl build/extracted/prim_dtmos.spice build/lvs/prim_dtmos.spice
+	cd ../.. && tclsh study/dtmos_element/extracted.tcl
 
 clean:
 	rm -rf $(BUILD)
