@@ -252,7 +252,8 @@ Resistor units are high_po of w = 0.69 um and l = 39.3 um (19.0 kOhm at
      - dummies in D1's wells, every terminal on X
    * - DW1, DW2
      - ps2dn diode
-     - 1197.45 um², 196.08 um each
+     - 1212.69 um², 197.4 um each, the drawn wells of each node in
+       ``prim_dtmos``
      - deep n-well to substrate on X and on the D2 node
    * - R0, R0T
      - high_po

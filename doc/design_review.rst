@@ -150,9 +150,12 @@ Findings of the plan review
      - Medium
      - Each unit has its own unshared source diffusion, and the schematic
        carries the drawn as, ad, ps and pd.
-     - Planned with the bandgap. The tempco figure on the schematic and on the
-       extracted netlist must agree within 5 ppm/°C, and both are recorded in
-       the bandgap datasheet.
+     - Done for ``prim_dtmos``. Every active finger of the extracted cell
+       carries the drawn as, ad, ps and pd (``check/junctions.tcl``), and its
+       difference voltage at the bandgap's currents agrees with the
+       schematic's within 0.005 mV at tt, ss_cold and ff_hot (*Snerra layout
+       primitives*, snerra::dtmos and Test cells). The tempco comparison
+       within 5 ppm/°C waits for the bandgap layout.
    * - 9\. CI with an empty HOME
      - With HOME unset or empty, creating ``$HOME/.xschem`` writes into the
        root folder or fails, and xschem can exit without writing a netlist.
@@ -240,10 +243,11 @@ Findings of the plan review
      - Medium
      - Equal deep n-well area and perimeter on X and on the D2 node, with the
        kit's ps2dn diode of the drawn size on each node in the schematic.
-     - The schematic carries DW1 and DW2 of 1197.45 um² and 196.08 um each,
-       the stacked well plan of the shared-source unit. With and without
-       them, VREF at 125 °C at tt differs by -0.46 mV against 0.5 mV (see the
-       runs below).
+     - The schematic carries DW1 and DW2 of 1212.69 um² and 197.4 um each,
+       the drawn deep n-wells of each node in ``prim_dtmos`` (two wells of
+       two rows of six units). With and without them, VREF at 125 °C at tt
+       differs by -0.459 mV against 0.5 mV (run 3 of the review study, its
+       wells target run at commit 7bb2bb8).
    * - 16\. xhigh_po flat over temperature
      - ngspice applies no tc1 or tc2 to xhigh_po, whose body has a
        voltage-dependent value. A core tuned to 36 ppm/°C on a flat xhigh_po
@@ -298,7 +302,10 @@ Findings of the plan review
        shares of 11.1 % and 13.5 % at 125 °C, matched by a hand calculation
        from the kit's parameters. The schematic reads 24.6 ppm/°C at tt,
        held by a goal of 30 ppm/°C, and 25 to 32 ppm/°C at ss, ff, sf and fs
-       (see the shared-source change below).
+       (see the shared-source change below). Magic's extraction of
+       ``prim_dtmos`` gives every active finger as = 1.45 um² and
+       ps = 10.29 um, half of the drawn shared source, so no finger has
+       as = 0.
    * - 22\. Removing M3 does not fail start-up
      - With the nominal models the kick device still starts the loop without
        M3 at every corner at -40 °C, and VREF settles 1.0 to 1.9 % lower.
@@ -317,8 +324,11 @@ Findings of the plan review
      - None in the plan. The wells stay equal in area and perimeter, and the
        figure is measured again with the drawn wells of ``prim_dtmos``.
      - Wells of 12 units in one row read 0.52 mV, over the limit, so the
-       schematic carries the stacked plan of two rows of six units, 0.46 mV
-       (run 3 below). ``prim_dtmos`` is not built yet.
+       schematic carried the stacked plan of two rows of six units, 0.46 mV
+       (run 3 below). ``prim_dtmos`` draws that plan with wells of
+       606.345 um² and 98.7 um, 1212.69 um² and 197.4 um for each node, and
+       with these in the schematic run 3 reads 0.459 mV (wells target of the
+       review study, commit 7bb2bb8).
 
 No failing case could be shown for the supply current, the loop polarity, the
 CI time on two cores, the island leakage at 125 °C (about 0.1 nA per island

@@ -293,6 +293,97 @@ It returns ``bbox``, ``terminals`` (every top, bottom and dummy net on a
 metal4 strap), ``grid`` (the net of every unit, bottom row first),
 ``rows`` and ``columns``.
 
+snerra::dtmos
+-------------
+
+``snerra::dtmos device w l units1 units2 ?options?`` draws the two
+reference elements of the current-summing bandgap, D1 of ``units1`` units
+on node X and D2 of ``units2`` units on node D2. Each unit is one nfet of
+two fingers of width ``w`` around one shared source diffusion, with the two
+drains outside, drawn by the kit's generator with ``nf = 2``. Gate, drains
+and p-well of every unit are the element's node and the source is VSS. No
+diffusion is shared between units, which sit at a pitch of the unit width
+plus 0.27 um.
+
+The units fill four isolated p-wells in deep n-well, in one row in the order
+D2, X, X, D2. Each deep n-well has an n-well ring that overlaps its edge by
+0.4 um outside and 1.03 um inside, with an n+ tap, and a p+ ring 0.2 um
+inside the n-well. One metal1 frame over both rings ties the deep n-well
+and the p-well to the node, so no deep n-well is on VDD. All four wells have
+the same size, so X and D2 have the same deep n-well area and perimeter.
+D2 fills its two wells, and the X wells hold D1 and ``units2 - units1``
+dummies on X (every terminal on X). Wells on different nets are at least
+6.3 um apart, and a p+ ring on VSS with a tap column in every gap encloses
+all four.
+
+Inside a well the rows alternate the side of their gate contacts, so the
+gate bars of two rows meet in one channel and the sources of the next two
+share a metal2 track in the other. Each track leaves the well on the right
+and drops onto the substrate tap column. A dummy's source joins its gate
+bar. The node of each well rises in metal2 to a metal3 bus above the
+substrate ring, X on the lower bus and D2 on the upper one.
+
+D1 and D2 share their centroid. D2's is the centre of the array, and D1 is
+placed in pairs that are point-symmetric about it. An odd D1 puts one unit
+in the first X well and two in one column of the second. The X wells are
+then spaced so that the centroid falls on the centre in x, which is more
+than 6.3 um, and with an even row count the first X well moves up and the
+second down by half a row pitch. In ``prim_dtmos`` (D1 of 3, two rows) the X
+wells are 11.45 um apart and shifted by ±5.585 um, which leaves the cell
+120.7 um by 44.1 um. With three rows the wells need no shift, but each well
+is 16.81 um by 37.97 um, with 11 % more perimeter per node than two rows of
+six, and the perimeter sets most of the deep n-well leakage at 125 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Argument or option
+     - Default
+     - Meaning and limits
+   * - ``device``
+     -
+     - nfet_01v8 or nfet_01v8_lvt
+   * - ``w``
+     -
+     - finger width, 1 to 20 um
+   * - ``l``
+     -
+     - finger length, 0.5 um (or the device's kit minimum, if larger) to 4 um
+   * - ``units1``
+     -
+     - units of D1, 2 to 64 and not above ``units2``. An odd count needs at
+       least 2 rows.
+   * - ``units2``
+     -
+     - units of D2, 2 to 64 and even, half in each D2 well
+   * - ``-rows``
+     - 2
+     - rows in each well, 1 to 8, which must divide ``units2 / 2``
+   * - ``-nodes``
+     - ``{X D2}``
+     - the nodes of D1 and D2
+   * - ``-source``
+     - ``VSS``
+     - the source and substrate net, different from both nodes
+   * - ``-ring``
+     - 0.6
+     - width of the substrate ring, as in the common limits
+   * - ``-group``
+     - ``dtmos``
+     - prefix of the ring tags
+   * - ``-origin``, ``-kit``
+     - ``{0 0}``, sky130A
+     - as in the common limits
+
+It returns ``bbox``, ``terminals`` (both nodes on their metal3 bus, the
+source on the substrate ring), ``devices`` (``XD1_n``, ``XD2_n`` and the
+dummies ``XDX_n``), ``wells`` (the node, deep n-well box, area and perimeter
+of each well), ``nodes`` (the area and perimeter of each node's wells
+together), ``groups``, ``places`` (the well, column and row of each D1 unit)
+and ``shift``. Every well is tagged twice, ``n`` for its n+ ring and ``p``
+for its p+ ring, and the whole array once as ``p`` for the substrate ring.
+
 Ring tags and the guard ring check
 ----------------------------------
 
@@ -349,11 +440,12 @@ generates from it.
 Test cells
 ----------
 
-Each primitive has a test cell with a drawn xschem schematic, and the five
+Each primitive has a test cell with a drawn xschem schematic, and the six
 are signed off together in ``signoff/primitives.toml``. The areas and
 figures below are from ``signoff run signoff/primitives.toml`` at commit
-d1c40a9, which ended ``SIGNOFF PASS``. DRC, LVS and extraction passed for all
-five cells.
+d1c40a9, which ended ``SIGNOFF PASS``, and for ``prim_dtmos`` at commit
+COMMIT_PRIM, which ended ``SIGNOFF PASS`` with all six cells. DRC, LVS and
+extraction passed for every cell.
 
 .. list-table::
    :header-rows: 1
@@ -392,6 +484,12 @@ five cells.
        units
      - 9,497.8
      - 529.9
+   * - ``prim_dtmos``
+     - the bandgap's elements, D1 of 3 units and D2 of 24 with 21 dummies,
+       units of two nfet_01v8 fingers of w = 10 um and l = 1 um around one
+       source, two rows of six in each of four wells of 23.09 × 26.26 um
+     - 5,315.7
+     - 381.8
 
 The resistor units of ``prim_resarray`` are w = 0.69 um because the
 tempco of the bandgap stays under 50 ppm/°C only within about ±0.6 % of the
@@ -401,6 +499,18 @@ sigma stays inside that window. At w = 0.35 um it would be about 0.30 %.
 Note that R3 has 271 um² of body here, below the 400 um² that the
 architecture asks of the bandgap's R3, so the bandgap must draw R3 wider or
 longer than this test cell does.
+
+Magic does not extract the deep n-well to substrate junction, so the ps2dn
+diodes of ``prim_dtmos`` (DW1 to DW4, one of each well's drawn area and
+perimeter) carry xschem's ``lvs_ignore=open``. ``make`` writes each cell's
+schematic twice, to ``build/netlist/`` with every device and to
+``build/lvs/`` with the lvs_ignore devices left out, and
+``signoff/primitives.toml`` gives ``prim_dtmos`` the second. LVS and
+``signoff sim --schematic`` therefore read the cell without its diodes, and
+benches that want the leakage must use the bandgap's schematic. Each well of
+``prim_dtmos`` is 606.345 um² with 98.7 um of perimeter, 1,212.69 um² and
+197.4 um for each node, and the bandgap schematic's DW1 and DW2 take these
+node totals.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
@@ -475,6 +585,43 @@ metal4 over metal3 under the plate, which Magic extracts as wiring although
 the kit's model already covers the plate, so absolute extracted capacitance
 reads about 4.5 % high. The ratio is unaffected, because every unit carries
 the same amount.
+
+The ``dtmos`` bench forces the bandgap's element currents into X and D2 of
+``prim_dtmos`` at -40, 27 and 125 °C and prints the difference voltage
+V(X) - V(D2) and V(X). The currents are those of the bandgap schematic at
+tt and 1.8 V, read through a 0 V source in series with each element
+(``tclsh study/dtmos_element/extracted.tcl currents``): D1 409.87, 469.04
+and 530.07 nA and D2 303.19, 364.82 and 431.95 nA. They differ because the
+M3 share enters at X. No row binds the bench, so ``signoff run`` notes it as
+not run, and ``make -C study/dtmos_element extracted`` runs it on the
+extracted cell and on its schematic at the three corners, then compares the
+junction values of every extracted finger with the drawn ones.
+
+.. list-table:: ``dtmos`` bench, extracted against schematic, run at commit COMMIT_STUDY with ``make -C study/dtmos_element extracted``
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - V(X) - V(D2), -40 °C (mV)
+     - 27 °C (mV)
+     - 125 °C (mV)
+     - V(X) at 27 °C (mV)
+TABLE_ROWS
+
+At tt the extracted cell and the schematic agree to the last printed digit,
+and so do the bandgap schematic's own difference voltages at the same
+currents (57.2516, 70.8563 and 91.1824 mV). At 27 °C the difference is
+1.175 times kT/q ln(8 × 469.04 / 364.82), close to the slope factor of
+about 1.2 that the architecture gives the element. At ss_cold and ff_hot
+V(X) differs by 0.17 mV in the same sense on both nodes, so the difference
+voltage moves by at most 0.005 mV. The corner models shift a device written
+as one instance with nf = 2 and mult = 3 by 0.17 mV less than the six
+single fingers that extraction writes, which is the same offset. The
+study's ``fingers.spice`` writes D1 both ways at 469.04 nA and 27 °C and
+reads 346.81 against 346.98 mV at ss, 324.00 against 323.83 mV at ff and
+the same at tt.
+
+JUNCTIONS
 
 Known limits
 ------------

@@ -205,8 +205,9 @@ Supply ramp coupling
 Each DTMOS element of the bandgap sits in a deep n-well that is tied to its
 own p-well node, so the well of D1 is on X and the wells of D2 are on the D2
 node. No deep n-well is tied to VDD. The schematic carries the kit's ps2dn
-junction of each well, XDW1 from VSS to X and XDW2 from VSS to the D2 node,
-each of 1197.45 um² and 196.08 um. A fast supply ramp reaches X and Y
+junction of each well, XDW1 from VSS to X and XDW2 from VSS to the D2 node.
+The runs of this study had each of 1197.45 um² and 196.08 um, and the
+schematic now carries the drawn 1212.69 um² and 197.4 um. A fast supply ramp reaches X and Y
 through the input pair of the amplifier (MPX on X, MPY on Y) and through the
 mirrors M1, M3 and M2. When Y ends the ramp above X, the amplifier drives
 ``vg`` towards VDD, which is the sign that turns the mirrors off. In the

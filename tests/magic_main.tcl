@@ -48,6 +48,45 @@ proc clean {script} {
     snerra::drc_errors
 }
 
+# exit status, output and error message of tclsh run on its own
+proc study_exec {args} {
+    set status 0
+    if {[catch {exec tclsh {*}$args > study_out.txt 2> study_err.txt} message options]} {
+        lassign [dict get $options -errorcode] kind - status
+        if {$kind ne "CHILDSTATUS"} {
+            return [list crashed $message {}]
+        }
+    }
+    set texts {}
+    foreach name {study_out.txt study_err.txt} {
+        set channel [open $name]
+        lappend texts [string trim [read $channel]]
+        close $channel
+        file delete $name
+    }
+    return [list $status {*}$texts]
+}
+
+# the result of a script run in a child tclsh that has sourced a study
+# script. A Tcl error is printed with its error code and ends the child
+# with status 1, as the ramp study's own fail does.
+proc study_call {script body} {
+    set channel [open study_driver.tcl w]
+    puts $channel [list source $script]
+    puts $channel [list set body $body]
+    puts $channel {
+        if {[catch $body result options]} {
+            puts stderr "[dict get $options -errorcode]: $result"
+            exit 1
+        }
+        puts -nonewline $result
+    }
+    close $channel
+    set result [study_exec study_driver.tcl]
+    file delete study_driver.tcl
+    return $result
+}
+
 proc symmetric {items} {
     set last [expr {[llength $items] - 1}]
     for {set i 0} {$i <= $last} {incr i} {

@@ -61,11 +61,13 @@ $(BUILD)/%.txt: $(BUILD)/%.spice $(BUILD)/$$(dir $$*)models.spice
 
 # prim_dtmos after extraction against its schematic, and the junction
 # values of every extracted finger against the drawn ones
-extracted:
-	cd ../.. && $(MAKE) build/gds/prim_dtmos.gds build/lvs/prim_dtmos.spice build/benches/dtmos.spice
+extracted: $(BUILD)/tt/fingers.txt $(BUILD)/ss/fingers.txt $(BUILD)/ff/fingers.txt
+	@for corner in tt ss ff; do echo "$$corner: $$(tail -n 1 $(BUILD)/$$corner/fingers.txt)"; done
+	cd ../.. && $(MAKE) build/gds/prim_dtmos.gds build/lvs/prim_dtmos.spice build/benches/dtmos.spice build/netlist/bandgap.spice
 	cd ../.. && signoff extract signoff/primitives.toml prim_dtmos
 	cd ../.. && tclsh check/junctions.tcl build/extracted/prim_dtmos.spice build/lvs/prim_dtmos.spice
 	cd ../.. && tclsh study/dtmos_element/extracted.tcl
+	cd ../.. && tclsh study/dtmos_element/extracted.tcl currents
 
 clean:
 	rm -rf $(BUILD)

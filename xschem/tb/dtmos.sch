@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {D1 to D2 difference voltage of prim_dtmos at the element currents of the bandgap schematic
-(tt, 1.8 V, M3 share included: D1 0.4099, 0.4690, 0.5301 uA and D2 0.3032, 0.3648, 0.4320 uA at -40, 27 and 125 C)} -300 -300 0 0 0.3 0.3 {}
+(tt, 1.8 V, from tclsh study/dtmos_element/extracted.tcl currents: D1 409.87, 469.04, 530.07 nA and D2 303.19, 364.82, 431.95 nA at -40, 27 and 125 C)} -300 -300 0 0 0.3 0.3 {}
 C {prim_dtmos.sym} 0 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} -100 0 0 0 {name=l1 lab=x}
 C {devices/lab_pin.sym} -100 20 0 0 {name=l2 lab=d2}
@@ -38,8 +38,8 @@ let vx = v(x) * 1000
 echo dv_27_mv = $&dv
 echo vx_27_mv = $&vx
 option temp=125
-alter id1 = 530.15n
-alter id2 = 432.03n
+alter id1 = 530.07n
+alter id2 = 431.95n
 op
 let dv = (v(x) - v(d2)) * 1000
 let vx = v(x) * 1000

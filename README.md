@@ -9,9 +9,9 @@ Every layout is drawn by a generator under `magic/`, every schematic and testben
     make         # netlists every schematic with xschem and generates every layout with Magic
     make test    # make, the project's own tests, and every sign-off run
 
-`make check` runs the tcltest suites and the guard ring check (`check/guardring.tcl`) on every built layout, and `make signoff` runs `signoff run` on each configuration in `signoff/`. Built files go to `build/`. CI runs `bash .ci/run`, which installs what is missing, runs `make test` and prints `signoff/pending`.
+`make check` runs the tcltest suites and the guard ring check (`check/guardring.tcl`) on every built layout, and `make signoff` runs `signoff run` on each configuration in `signoff/`. Built files go to `build/`. Each cell's schematic is netlisted twice, to `build/netlist/` with every device and to `build/lvs/` without the devices marked `lvs_ignore=open` (the ps2dn diodes, which Magic does not extract), and LVS reads the second. CI runs `bash .ci/run`, which installs what is missing, runs `make test` and prints `signoff/pending`.
 
-Studies run outside CI, each with its own Makefile that prints its tables: `make -C study/resistor_temperature` (needs python3 with NumPy), `make -C study/dtmos_element`, `make -C study/bandgap_review` and `make -C study/startup` (the supply ramp study), which need the netlists from `make`. `make -C study/startup mismatch` runs 300 start-ups with mismatch at tt and ss_cold through `signoff sim`, with and without the start-up device M3. `make figures` redraws the datasheet plots in `doc/figures/` with ngspice's `gnuplot` command, and needs Debian's gnuplot package.
+Studies run outside CI, each with its own Makefile that prints its tables: `make -C study/resistor_temperature` (needs python3 with NumPy), `make -C study/dtmos_element` (with the target `extracted`, which compares the extracted `prim_dtmos` with its schematic and the junction values of every extracted finger with the drawn ones), `make -C study/bandgap_review` and `make -C study/startup` (the supply ramp study), which need the netlists from `make`. `make -C study/startup mismatch` runs 300 start-ups with mismatch at tt and ss_cold through `signoff sim`, with and without the start-up device M3. `make figures` redraws the datasheet plots in `doc/figures/` with ngspice's `gnuplot` command, and needs Debian's gnuplot package.
 
 The bandgap schematic is `xschem/bandgap.sch`, and `signoff/bandgap.toml` holds it to the specification's rows at every corner until its layout exists. Its datasheet is `doc/bandgap.rst`.
 
