@@ -1,0 +1,7 @@
+* written by tests/cases/junctions/generate.tcl
+* small, extracted by Magic
+.subckt small A B C G VDD VSS
+X7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=8.7 ps=51.45 w=10 l=1
+X8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=0 ps=0 w=10 l=1
+Cw0 A VSS 1.2e-15
+.ends small
