@@ -621,7 +621,21 @@ study's ``fingers.spice`` writes D1 both ways at 469.04 nA and 27 °C and
 reads 346.81 against 346.98 mV at ss, 324.00 against 323.83 mV at ff and
 the same at tt.
 
-JUNCTIONS
+``check/junctions.tcl`` reads the extracted netlist and the LVS view and
+compares the as, ps, ad and pd of every extracted finger with the drawn
+value of its device divided by nf, the side on the schematic's source net
+with as and ps and the other side with ad and pd, whatever the order in
+which Magic wrote the terminals. A value passes within 1 % or 0.001 of the
+drawn one, and every device must have nf times mult fingers. The check
+exits with 1 on a mismatch and with 2 when an input cannot be read or a
+finger matches no device. On ``prim_dtmos`` all 54 active fingers carry the
+drawn values, as = 1.45 um² and ps = 10.29 um on the shared source and
+ad = 2.9 um² and pd = 20.58 um on each drain, so Magic splits the shared
+source evenly and no finger is left with as = 0. The 42 dummy fingers,
+whose four terminals are all on X, carry the node's whole diffusion on one
+finger and 0 on the others. Their junctions have both ends on X, so they
+are counted and not compared. The tests run the check on a fresh extraction
+of ``prim_dtmos`` in CI.
 
 Known limits
 ------------
