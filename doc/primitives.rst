@@ -597,7 +597,7 @@ not run, and ``make -C study/dtmos_element extracted`` runs it on the
 extracted cell and on its schematic at the three corners, then compares the
 junction values of every extracted finger with the drawn ones.
 
-.. list-table:: ``dtmos`` bench, extracted against schematic, run at commit COMMIT_STUDY with ``make -C study/dtmos_element extracted``
+.. list-table:: ``dtmos`` bench, extracted against schematic, run at commit ebbb072 with ``make -C study/dtmos_element extracted``
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -606,7 +606,25 @@ junction values of every extracted finger with the drawn ones.
      - 27 °C (mV)
      - 125 °C (mV)
      - V(X) at 27 °C (mV)
-TABLE_ROWS
+   * - tt
+     - 57.252 (57.252)
+     - 70.856 (70.856)
+     - 91.183 (91.183)
+     - 335.42 (335.42)
+   * - ss_cold
+     - 57.272 (57.272)
+     - 70.912 (70.912)
+     - 91.528 (91.523)
+     - 346.98 (346.81)
+   * - ff_hot
+     - 57.232 (57.232)
+     - 70.800 (70.801)
+     - 90.868 (90.872)
+     - 323.83 (324.00)
+
+Each cell gives the extracted figure and, in parentheses, the schematic's.
+The bench sets its own three temperatures at every corner, so ss_cold and
+ff_hot differ from tt only in process, supply, resistors and capacitors.
 
 At tt the extracted cell and the schematic agree to the last printed digit,
 and so do the bandgap schematic's own difference voltages at the same
