@@ -444,7 +444,7 @@ Each primitive has a test cell with a drawn xschem schematic, and the six
 are signed off together in ``signoff/primitives.toml``. The areas and
 figures below are from ``signoff run signoff/primitives.toml`` at commit
 d1c40a9, which ended ``SIGNOFF PASS``, and for ``prim_dtmos`` at commit
-COMMIT_PRIM, which ended ``SIGNOFF PASS`` with all six cells. DRC, LVS and
+70ccbdb, which ended ``SIGNOFF PASS`` with all six cells. DRC, LVS and
 extraction passed for every cell.
 
 .. list-table::
