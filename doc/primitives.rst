@@ -431,6 +431,8 @@ On ``prim_guardring`` the check finds two groups and two closed rings. A
 count made by reading ``prim_guardring.mag`` record by record gives the same:
 the p+ tap records form one connected group with a hole, with one closed
 group of contacts, and the n+ tap records form another.
+On ``prim_dtmos`` it finds nine groups and nine closed rings, the n+ and
+the p+ ring of each of the four wells and the substrate ring around them.
 
 The check reads tags only from the top cell, judges p+ rings only against
 the n-well (not against an isolated p-well or deep n-well), and takes a
