@@ -22,6 +22,16 @@ namespace eval snerra {
     variable margin_side 0.43
 }
 
+# the layer between an outer and an inner box
+proc snerra::paint_frame {layer outer inner} {
+    lassign $outer x0 y0 x1 y1
+    lassign $inner ix0 iy0 ix1 iy1
+    paint_box $layer $x0 $y0 $x1 $iy0
+    paint_box $layer $x0 $iy1 $x1 $y1
+    paint_box $layer $x0 $y0 $ix0 $y1
+    paint_box $layer $ix1 $y0 $x1 $y1
+}
+
 # one shared-source unit: two fingers of w around one source, drains
 # outside, gate contacts on top or at the bottom
 proc snerra::unit_cell {device w l side} {
@@ -179,10 +189,7 @@ proc snerra::dtmos_well {x0 y0 plan cells columns kinds names xexit} {
     set hy0 [expr {$y0 + $dnwell_inside}]
     set hx1 [expr {$x1 - $dnwell_inside}]
     set hy1 [expr {$y1 - $dnwell_inside}]
-    paint_box nwell $wx0 $wy0 $wx1 $hy0
-    paint_box nwell $wx0 $hy1 $wx1 $wy1
-    paint_box nwell $wx0 $wy0 $hx0 $wy1
-    paint_box nwell $hx1 $wy0 $wx1 $wy1
+    paint_frame nwell [list $wx0 $wy0 $wx1 $wy1] [list $hx0 $hy0 $hx1 $hy1]
     draw_ring n [list $x0 $y0 $x1 $y1] $tap_width {} 1 0
     draw_ring p [list [expr {$hx0 + $ptap_gap}] [expr {$hy0 + $ptap_gap}] \
         [expr {$hx1 - $ptap_gap}] [expr {$hy1 - $ptap_gap}]] $tap_width
@@ -192,10 +199,7 @@ proc snerra::dtmos_well {x0 y0 plan cells columns kinds names xexit} {
     set fy0 [expr {$y0 + $frame}]
     set fx1 [expr {$x1 - $frame}]
     set fy1 [expr {$y1 - $frame}]
-    paint_box metal1 $x0 $y0 $fx0 $y1
-    paint_box metal1 $fx1 $y0 $x1 $y1
-    paint_box metal1 $x0 $y0 $x1 $fy0
-    paint_box metal1 $x0 $fy1 $x1 $y1
+    paint_frame metal1 [list $x0 $y0 $x1 $y1] [list $fx0 $fy0 $fx1 $fy1]
 
     set pitch [dict get $plan pitch]
     set rows [dict get $plan rows]
