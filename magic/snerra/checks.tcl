@@ -12,9 +12,16 @@ proc snerra::check_kit {kit} {
     }
 }
 
+# Tcl also reads hexadecimal, binary and octal forms such as 0x10 or 010
+# as numbers, which a size must not be
+proc snerra::decimal {value} {
+    return [regexp {^\s*[-+]?((0|[1-9]\d*)(\.\d*)?|\.\d+)([eE][-+]?\d+)?\s*$} $value]
+}
+
 proc snerra::check_number {argument value low high {unit um}} {
     # nan and inf pass string is double, so compare as well
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e12} {
+    if {![string is double -strict $value] || ![decimal $value] || $value != $value
+            || abs($value) > 1e12} {
         fail $argument "must be a number, got '$value'"
     }
     if {$value < $low} {
@@ -26,7 +33,7 @@ proc snerra::check_number {argument value low high {unit um}} {
 }
 
 proc snerra::check_count {argument value low high} {
-    if {![string is integer -strict $value]} {
+    if {![string is integer -strict $value] || ![regexp {^\s*[-+]?(0|[1-9]\d*)\s*$} $value]} {
         fail $argument "must be an integer, got '$value'"
     }
     if {$value < $low || $value > $high} {

@@ -69,10 +69,10 @@ proc snerra::unit_geometry {def side} {
 
 # Rows of one well from the bottom, each {y side track}: y of the row's
 # lower edge and the y of its source track, both above the deep n-well's
-# lower edge. Even rows have the gate at the bottom and odd rows on top,
-# so gate bars meet in one channel and sources in the next. The rows lie
-# symmetric about the middle of the well.
-proc snerra::well_plan {unit_width unit_height columns rows} {
+# lower edge. Rows alternate the side of their gate contacts, the first
+# at the bottom unless first is 1, so gate bars meet in one channel and
+# sources in the next. The rows lie symmetric about the middle of the well.
+proc snerra::well_plan {unit_width unit_height columns rows {first 0}} {
     variable dnwell_inside
     variable ptap_gap
     variable tap_width
@@ -83,13 +83,15 @@ proc snerra::well_plan {unit_width unit_height columns rows} {
     variable margin_side
 
     set frame [expr {$dnwell_inside + $ptap_gap + $tap_width}]
-    set margin [expr {$rows % 2 ? $margin_source : $margin_node}]
+    set margin [expr {$rows % 2 || $first ? $margin_source : $margin_node}]
     set y [expr {$frame + $margin}]
     set plan {}
     for {set r 0} {$r < $rows} {incr r} {
-        set side [expr {$r % 2 ? "top" : "bottom"}]
+        set side [expr {($r + $first) % 2 ? "top" : "bottom"}]
         set top [expr {$y + $unit_height}]
-        if {$side eq "top"} {
+        if {$side eq "top" && $r == 0} {
+            set track [expr {$y - 0.25}]
+        } elseif {$side eq "top"} {
             set track [expr {$y - $channel / 2.0}]
         } elseif {$r == $rows - 1} {
             set track [expr {$top + 0.25}]
@@ -109,21 +111,16 @@ proc snerra::well_plan {unit_width unit_height columns rows} {
 
 # Places of D1 as {well column row}, well 1 or 2 of the two X wells:
 # pairs point-symmetric about the array centre, nearest to it first. An
-# odd count puts one unit in the first X well and two in one column of
-# the second, on the rows next to the first's. Returns the places, the
-# distance between the X well centres (at least the given one) and the
-# shift of the first X well up and the second down, which together put
-# the centroid of D1 on the centre.
-proc snerra::dtmos_places {units columns rows pitch row_pitch least} {
+# odd count starts with one unit in the first X well and two in one
+# column of the second, on the rows next to the first's. Returns the
+# places and the distance between the X well centres, at least the given
+# one, that puts the centroid of D1 on the centre in x.
+proc snerra::dtmos_places {units columns rows pitch least} {
     set places {}
     set distance $least
-    set shift 0.0
     set middle [expr {($columns - 1) / 2.0}]
     if {$units % 2} {
         set row [expr {$rows / 2}]
-        if {$rows % 2 == 0} {
-            set shift [expr {$row_pitch / 2.0}]
-        }
         set best {}
         for {set a 0} {$a < $columns} {incr a} {
             for {set b 0} {$b < $columns} {incr b} {
@@ -159,7 +156,20 @@ proc snerra::dtmos_places {units columns rows pitch row_pitch least} {
     if {[llength $places] < $units} {
         fail units1 "is $units, but only [llength $places] places of the X wells can be centred"
     }
-    return [list $places $distance $shift]
+    return [list $places $distance]
+}
+
+# channel centre of each row above the middle of its well
+proc snerra::channel_offsets {plan cells} {
+    set offsets {}
+    foreach row [dict get $plan rows] {
+        lassign $row y side
+        set g [lindex [dict get $cells $side] 1]
+        lassign [dict get $g bbox] - by0
+        lassign [dict get $g diff] - dy0 - dy1
+        lappend offsets [expr {$y + ($dy0 + $dy1) / 2.0 - $by0 - [dict get $plan height] / 2.0}]
+    }
+    return $offsets
 }
 
 # One well with its deep n-well's lower left corner at x0 y0: the n-well
@@ -305,6 +315,7 @@ proc snerra::dtmos {device w l units1 units2 args} {
         fail units1 "is $units1, above units2 ($units2), so D1 does not fit in wells the size of D2's"
     }
     set ring [dict get $options -ring]
+    check_number -ring $ring $snerra::ring_min $snerra::ring_max
     set rows [dict get $options -rows]
     check_count -rows $rows 1 8
     set half [expr {$units2 / 2}]
@@ -320,9 +331,9 @@ proc snerra::dtmos {device w l units1 units2 args} {
     }
     lassign $nodes node1 node2
     set source [dict get $options -source]
-    foreach net [list $node1 $node2 $source] {
-        check_net net $net
-    }
+    check_net -nodes $node1
+    check_net -nodes $node2
+    check_net -source $source
     check_distinct -nodes [list "D1 node" $node1 "D2 node" $node2 source $source]
     set columns [expr {$half / $rows}]
 
@@ -336,9 +347,32 @@ proc snerra::dtmos {device w l units1 units2 args} {
     set plan [well_plan [expr {$ux1 - $ux0}] [expr {$uy1 - $uy0}] $columns $rows]
     set width [dict get $plan width]
     set height [dict get $plan height]
+    set frame [dict get $plan frame]
+    set reach [expr {min($width, $height) / 2.0 - $frame}]
+    if {$reach > $snerra::tap_reach} {
+        fail -rows "is $rows, which leaves the middle of each well [format %.2f $reach] um\
+            from its p+ ring, beyond the latch-up reach of $snerra::tap_reach um"
+    }
     set least [expr {$width + $dnwell_space}]
-    lassign [dtmos_places $units1 $columns $rows [dict get $plan pitch] \
-        [dict get $plan row_pitch] $least] places distance shift
+    lassign [dtmos_places $units1 $columns $rows [dict get $plan pitch] $least] places distance
+
+    # An odd row count gives a row and its mirror row the same gate side,
+    # so the second X well and the second D2 well take the other side
+    # first, and every pair's channels stay point-symmetric. The X wells
+    # move apart in y until the first three units of an odd D1 balance.
+    set plans [list $plan $plan $plan $plan]
+    if {$rows % 2} {
+        set other [well_plan [expr {$ux1 - $ux0}] [expr {$uy1 - $uy0}] $columns $rows 1]
+        set plans [list $plan $plan $other $other]
+    }
+    set shift 0.0
+    if {$units1 % 2} {
+        set first [channel_offsets $plan $cells]
+        set second [channel_offsets [lindex $plans 2] $cells]
+        lassign $places a b c
+        set shift [expr {[lindex $first [lindex $a 2]] + [lindex $second [lindex $b 2]] \
+            + [lindex $second [lindex $c 2]]}]
+    }
 
     # four wells in a row, D2 X X D2, inside a substrate ring with a tap
     # column in each gap
@@ -348,10 +382,10 @@ proc snerra::dtmos {device w l units1 units2 args} {
     lappend xw [expr {[lindex $xw 0] + $least}]
     lappend xw [expr {[lindex $xw 1] + $distance}]
     lappend xw [expr {[lindex $xw 2] + $least}]
-    set yw [expr {$oy + $margin + $shift}]
+    set yw [expr {$oy + $margin + abs($shift)}]
     set yws [list $yw [expr {$yw + $shift}] [expr {$yw - $shift}] $yw]
     set outer [list $ox $oy [expr {[lindex $xw 3] + $width + $margin}] \
-        [expr {$yw + $shift + $height + $margin}]]
+        [expr {$yw + abs($shift) + $height + $margin}]]
     set columns_x {}
     foreach a [lrange $xw 0 2] b [lrange $xw 1 3] {
         lappend columns_x [expr {($a + $width + $b) / 2.0}]
@@ -365,7 +399,7 @@ proc snerra::dtmos {device w l units1 units2 args} {
     set dummies 0
     set count1 0
     set count2 0
-    foreach well {1 2 3 4} x $xw y $yws xexit $exits {
+    foreach well {1 2 3 4} x $xw y $yws xexit $exits plan $plans {
         set node [expr {$well in {2 3} ? $node1 : $node2}]
         set kinds {}
         set names {}
