@@ -45,6 +45,9 @@ Common limits
      - must be the technology Magic has loaded (sky130A)
    * - net names
      - a letter followed by letters, digits or ``_``
+   * - numbers
+     - decimal. Hexadecimal, binary and octal forms such as ``0x10``,
+       ``0b1`` or ``010``, which Tcl would read as numbers, are refused.
 
 The MOS arrays are drawn inside a closed tap ring by default, p+ in the
 substrate for nfets and n+ in an n-well for pfets. With ``-ring 0`` they get
@@ -323,16 +326,20 @@ and drops onto the substrate tap column. A dummy's source joins its gate
 bar. The node of each well rises in metal2 to a metal3 bus above the
 substrate ring, X on the lower bus and D2 on the upper one.
 
-D1 and D2 share their centroid. D2's is the centre of the array, and D1 is
-placed in pairs that are point-symmetric about it. An odd D1 puts one unit
-in the first X well and two in one column of the second. The X wells are
-then spaced so that the centroid falls on the centre in x, which is more
-than 6.3 um, and with an even row count the first X well moves up and the
-second down by half a row pitch. In ``prim_dtmos`` (D1 of 3, two rows) the X
-wells are 11.45 um apart and shifted by ±5.585 um, which leaves the cell
-120.7 um by 44.1 um. With three rows the wells need no shift, but each well
-is 16.81 um by 37.97 um, with 11 % more perimeter per node than two rows of
-six, and the perimeter sets most of the deep n-well leakage at 125 °C.
+D1 and D2 share the centroid of their channels. D2's is the centre of the
+array, and D1 is placed in pairs that are point-symmetric about it. An odd
+D1 starts with one unit in the first X well and two in one column of the
+second. The X wells are then spaced so that the centroid falls on the
+centre in x, which is more than 6.3 um, and the first X well moves up and
+the second down until the channels of those three units balance in y. The
+channel of a unit lies 0.155 um off the middle of its cell, towards the
+side away from its gate contacts, so with an odd row count the second X
+well and the second D2 well start their rows with the other gate side, and
+each pair stays point-symmetric. In ``prim_dtmos`` (D1 of 3, two rows) the X
+wells are 11.45 um apart and shifted by ±5.43 um, which leaves the cell
+120.7 um by 43.7 um. With three rows each well is 16.81 um by 37.97 um, with
+11 % more perimeter per node than two rows of six, and the perimeter sets
+most of the deep n-well leakage at 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +366,9 @@ six, and the perimeter sets most of the deep n-well leakage at 125 °C.
      - units of D2, 2 to 64 and even, half in each D2 well
    * - ``-rows``
      - 2
-     - rows in each well, 1 to 8, which must divide ``units2 / 2``
+     - rows in each well, 1 to 8, which must divide ``units2 / 2``. Only
+       the well's own p+ ring taps its p-well, so the rows and columns must
+       leave the middle of the well within 14 um of that ring (LU.2).
    * - ``-nodes``
      - ``{X D2}``
      - the nodes of D1 and D2
@@ -490,8 +499,8 @@ extraction passed for every cell.
      - the bandgap's elements, D1 of 3 units and D2 of 24 with 21 dummies,
        units of two nfet_01v8 fingers of w = 10 um and l = 1 um around one
        source, two rows of six in each of four wells of 23.09 × 26.26 um
-     - 5,315.7
-     - 381.8
+     - AREA
+     - WIRING
 
 The resistor units of ``prim_resarray`` are w = 0.69 um because the
 tempco of the bandgap stays under 50 ppm/°C only within about ±0.6 % of the

@@ -259,6 +259,30 @@ test dtmos-ring-min {substrate ring of 0.41 um draws clean} -body {
 } -result {}
 
 # the sources drop onto the substrate ring, so the array needs one
+test dtmos-w-010 {w given as '010', which Tcl reads as octal 8} -body {
+    rejected {snerra::dtmos nfet_01v8 010 1 2 24 -rows 2}
+} -returnCodes error -match regexp -result {^snerra: w .*010}
+
+test dtmos-units1-010 {units1 given as '010', which Tcl reads as octal 8} -body {
+    rejected {snerra::dtmos nfet_01v8 10 1 010 24 -rows 2}
+} -returnCodes error -match regexp -result {^snerra: units1 .*010}
+
+test dtmos-w-0b1 {w given as '0b1'} -body {
+    rejected {snerra::dtmos nfet_01v8 0b1 1 2 24 -rows 2}
+} -returnCodes error -match regexp -result {^snerra: w .*0b1}
+
+test dtmos-rows-reach {a well too large for its ring to tap within the latch-up reach} -body {
+    rejected {snerra::dtmos nfet_01v8 20 4 3 24 -rows 2}
+} -returnCodes error -result {snerra: -rows is 2, which leaves the middle of each well 21.300 um from its p+ ring, beyond the latch-up reach of 14.0 um}
+
+test dtmos-rows-reach-past {a well whose middle is 14.005 um from its ring} -body {
+    rejected {snerra::dtmos nfet_01v8 10 4 4 24 -rows 4}
+} -returnCodes error -result {snerra: -rows is 4, which leaves the middle of each well 14.005 um from its p+ ring, beyond the latch-up reach of 14.0 um}
+
+test dtmos-rows-reach-inside {a well whose middle is 13.705 um from its ring} -body {
+    clean {snerra::dtmos nfet_01v8 10 3.9 4 24 -rows 4}
+} -result {}
+
 test dtmos-ring-zero {no substrate ring} -body {
     rejected {snerra::dtmos nfet_01v8 10 1 3 24 -rows 2 -ring 0}
 } -returnCodes error -match regexp -result {^snerra: -ring }

@@ -1,9 +1,18 @@
 set sweep_count 0
 set sweep_start [::tcl::clock::milliseconds]
 
+set refused {}
+
+# A size refused because a well would be too large for its ring to tap is
+# collected for the test below, not drawn. Any other error fails.
 proc drawn_clean {call} {
     incr ::sweep_count
-    if {[catch {clean $call} errors]} {
+    if {[catch {clean $call} errors options]} {
+        if {[dict get $options -errorcode] eq {SNERRA -rows}
+                && [string match "*beyond the latch-up reach of 14.0 um" $errors]} {
+            lappend ::refused [lrange $call 1 end]
+            return {}
+        }
         return [list "$call: $errors"]
     }
     if {[llength $errors]} {
@@ -70,11 +79,45 @@ test sweep-dtmos-most-nfet_01v8_lvt-w1-l4 {64 units, nfet_01v8_lvt, w 1, l 4} -b
 test sweep-dtmos-most-nfet_01v8_lvt-w20-lmin {64 units, nfet_01v8_lvt, w 20, least l} -body {sweep_most nfet_01v8_lvt 20 [least_length nfet_01v8_lvt]} -result {}
 test sweep-dtmos-most-nfet_01v8_lvt-w20-l4 {64 units, nfet_01v8_lvt, w 20, l 4} -body {sweep_most nfet_01v8_lvt 20 4} -result {}
 
-test sweep-dtmos-count {the sweep drew every size of its grid} -body {
+test sweep-dtmos-count {the sweep tried every size of its grid} -body {
     set ::sweep_count
 } -result 264
 
-puts [outputChannel] "## note: DTMOS sweep drew $sweep_count layouts in\
+# the sizes whose wells the ring alone cannot tap within 15 um (LU.2)
+test sweep-dtmos-refused {the sizes refused for the latch-up reach} -body {
+    join $::refused \n
+} -result [join {
+    {nfet_01v8 10 4 3 24 -rows 3}
+    {nfet_01v8 10 4 4 24 -rows 3}
+    {nfet_01v8 10 4 4 24 -rows 4}
+    {nfet_01v8 10 4 5 32 -rows 4}
+    {nfet_01v8 20 4 3 24 -rows 2}
+    {nfet_01v8 20 4 21 24 -rows 2}
+    {nfet_01v8 20 4 24 24 -rows 2}
+    {nfet_01v8 20 4 3 24 -rows 3}
+    {nfet_01v8 20 4 4 24 -rows 3}
+    {nfet_01v8 20 4 4 24 -rows 4}
+    {nfet_01v8 20 4 5 32 -rows 4}
+    {nfet_01v8_lvt 10 4 3 24 -rows 3}
+    {nfet_01v8_lvt 10 4 4 24 -rows 3}
+    {nfet_01v8_lvt 10 4 4 24 -rows 4}
+    {nfet_01v8_lvt 10 4 5 32 -rows 4}
+    {nfet_01v8_lvt 20 4 3 24 -rows 2}
+    {nfet_01v8_lvt 20 4 21 24 -rows 2}
+    {nfet_01v8_lvt 20 4 24 24 -rows 2}
+    {nfet_01v8_lvt 20 4 3 24 -rows 3}
+    {nfet_01v8_lvt 20 4 4 24 -rows 3}
+    {nfet_01v8_lvt 20 4 4 24 -rows 4}
+    {nfet_01v8_lvt 20 4 5 32 -rows 4}
+    {nfet_01v8 20 0.5 61 64 -rows 2}
+    {nfet_01v8 20 4 61 64 -rows 2}
+    {nfet_01v8 20 4 2 64 -rows 8}
+    {nfet_01v8_lvt 20 0.5 61 64 -rows 2}
+    {nfet_01v8_lvt 20 4 61 64 -rows 2}
+    {nfet_01v8_lvt 20 4 2 64 -rows 8}
+} \n]
+
+puts [outputChannel] "## note: DTMOS sweep tried $sweep_count sizes and refused [llength $::refused] in\
     [expr {([::tcl::clock::milliseconds] - $sweep_start) / 1000}] s"
 
 cleanupTests

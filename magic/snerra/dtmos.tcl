@@ -349,8 +349,8 @@ proc snerra::dtmos {device w l units1 units2 args} {
     set height [dict get $plan height]
     set frame [dict get $plan frame]
     set reach [expr {min($width, $height) / 2.0 - $frame}]
-    if {$reach > $snerra::tap_reach} {
-        fail -rows "is $rows, which leaves the middle of each well [format %.2f $reach] um\
+    if {$reach > $snerra::tap_reach + 1e-9} {
+        fail -rows "is $rows, which leaves the middle of each well [format %.3f $reach] um\
             from its p+ ring, beyond the latch-up reach of $snerra::tap_reach um"
     }
     set least [expr {$width + $dnwell_space}]
