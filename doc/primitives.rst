@@ -455,7 +455,7 @@ Each primitive has a test cell with a drawn xschem schematic, and the six
 are signed off together in ``signoff/primitives.toml``. The areas and
 figures below are from ``signoff run signoff/primitives.toml`` at commit
 d1c40a9, which ended ``SIGNOFF PASS``, and for ``prim_dtmos`` at commit
-70ccbdb, which ended ``SIGNOFF PASS`` with all six cells. DRC, LVS and
+f9d8227, which ended ``SIGNOFF PASS`` with all six cells. DRC, LVS and
 extraction passed for every cell.
 
 .. list-table::
@@ -499,8 +499,8 @@ extraction passed for every cell.
      - the bandgap's elements, D1 of 3 units and D2 of 24 with 21 dummies,
        units of two nfet_01v8 fingers of w = 10 um and l = 1 um around one
        source, two rows of six in each of four wells of 23.09 × 26.26 um
-     - AREA
-     - WIRING
+     - 5,278.3
+     - 381.7
 
 The resistor units of ``prim_resarray`` are w = 0.69 um because the
 tempco of the bandgap stays under 50 ppm/°C only within about ±0.6 % of the
@@ -608,7 +608,7 @@ not run, and ``make -C study/dtmos_element extracted`` runs it on the
 extracted cell and on its schematic at the three corners, then compares the
 junction values of every extracted finger with the drawn ones.
 
-.. list-table:: ``dtmos`` bench, extracted against schematic, run at commit ebbb072 with ``make -C study/dtmos_element extracted``
+.. list-table:: ``dtmos`` bench, extracted against schematic, run at commit f9d8227 with ``make -C study/dtmos_element extracted``
    :header-rows: 1
    :widths: 16 21 21 21 21
 
