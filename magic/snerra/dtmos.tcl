@@ -241,11 +241,9 @@ proc snerra::dtmos_well {x0 y0 plan cells columns kinds names xexit} {
             set index [expr {$r * $columns + $c}]
             set xc [expr {$x0 + [dict get $plan xunits] + $c * $pitch - $bx0}]
             place_finger $def [lindex $names $index] $xc $yc
-            foreach part {source left right} {
-                lassign [shift_box [dict get $g $part] $xc $yc] ${part}0 - ${part}1 -
-            }
-            lassign [shift_box [dict get $g source] $xc $yc] - sy0 - sy1
-            lassign [shift_box [dict get $g left] $xc $yc] - dy0 - dy1
+            lassign [shift_box [dict get $g source] $xc $yc] source0 sy0 source1 sy1
+            lassign [shift_box [dict get $g left] $xc $yc] left0 dy0 left1 dy1
+            lassign [shift_box [dict get $g right] $xc $yc] right0 - right1 -
 
             # drains to the gate bar
             if {$side eq "top"} {
@@ -297,7 +295,6 @@ proc snerra::dtmos {device w l units1 units2 args} {
     variable dnwell_space
     variable dnwell_outside
     variable well_clear
-    variable strap_width
     set options [options $args {-kit sky130A -origin {0 0} -ring 0.6 -rows 2 \
         -nodes {X D2} -source VSS -group dtmos}]
     if {$device ni $dtmos_devices} {
