@@ -1,25 +1,7 @@
 set boxtc_cases [file join $root tests cases boxtc]
 
-# exit status, printed lines and error message of the check run on its own
 proc boxtc_run {args} {
-    global root
-    set status 0
-    if {[catch {exec tclsh [file join $root check boxtc.tcl] {*}$args \
-            > boxtc_out.txt 2> boxtc_err.txt} message options]} {
-        lassign [dict get $options -errorcode] kind - status
-        if {$kind ne "CHILDSTATUS"} {
-            return [list crashed $message]
-        }
-    }
-    set lines {}
-    foreach name {boxtc_out.txt boxtc_err.txt} {
-        set channel [open $name]
-        lappend lines [string trim [read $channel]]
-        close $channel
-        file delete $name
-    }
-    lassign $lines output errors
-    return [list $status [split $output \n] $errors]
+    check_run boxtc {*}$args
 }
 
 proc boxtc_case {name} {

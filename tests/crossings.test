@@ -1,25 +1,7 @@
 set crossings_cases [file join $root tests cases crossings]
 
-# exit status, printed lines and error message of the check run on its own
 proc crossings_run {args} {
-    global root
-    set status 0
-    if {[catch {exec tclsh [file join $root check crossings.tcl] {*}$args \
-            > crossings_out.txt 2> crossings_err.txt} message options]} {
-        lassign [dict get $options -errorcode] kind - status
-        if {$kind ne "CHILDSTATUS"} {
-            return [list crashed $message]
-        }
-    }
-    set lines {}
-    foreach name {crossings_out.txt crossings_err.txt} {
-        set channel [open $name]
-        lappend lines [string trim [read $channel]]
-        close $channel
-        file delete $name
-    }
-    lassign $lines output errors
-    return [list $status [split $output \n] $errors]
+    check_run crossings {*}$args
 }
 
 proc crossings_case {name} {

@@ -1,25 +1,7 @@
 set junctions_cases [file join $root tests cases junctions]
 
-# exit status, printed lines and error message of the check run on its own
 proc junctions_run {args} {
-    global root
-    set status 0
-    if {[catch {exec tclsh [file join $root check junctions.tcl] {*}$args \
-            > junctions_out.txt 2> junctions_err.txt} message options]} {
-        lassign [dict get $options -errorcode] kind - status
-        if {$kind ne "CHILDSTATUS"} {
-            return [list crashed $message]
-        }
-    }
-    set lines {}
-    foreach name {junctions_out.txt junctions_err.txt} {
-        set channel [open $name]
-        lappend lines [string trim [read $channel]]
-        close $channel
-        file delete $name
-    }
-    lassign $lines output errors
-    return [list $status [split $output \n] $errors]
+    check_run junctions {*}$args
 }
 
 proc junctions_case {extracted {schematic small}} {

@@ -67,6 +67,15 @@ proc study_exec {args} {
     return [list $status {*}$texts]
 }
 
+# exit status, printed lines and error message of a check run on its own
+proc check_run {check args} {
+    lassign [study_exec [file join $::root check $check.tcl] {*}$args] status output errors
+    if {$status eq "crashed"} {
+        return [list crashed $output]
+    }
+    return [list $status [split $output \n] $errors]
+}
+
 # the result of a script run in a child tclsh that has sourced a study
 # script. A Tcl error is printed with its error code and ends the child
 # with status 1, as the ramp study's own fail does.

@@ -1,25 +1,7 @@
 set settle_cases [file join $root tests cases settle]
 
-# exit status, printed lines and error message of the check run on its own
 proc settle_run {args} {
-    global root
-    set status 0
-    if {[catch {exec tclsh [file join $root check settle.tcl] {*}$args \
-            > settle_out.txt 2> settle_err.txt} message options]} {
-        lassign [dict get $options -errorcode] kind - status
-        if {$kind ne "CHILDSTATUS"} {
-            return [list crashed $message]
-        }
-    }
-    set lines {}
-    foreach name {settle_out.txt settle_err.txt} {
-        set channel [open $name]
-        lappend lines [string trim [read $channel]]
-        close $channel
-        file delete $name
-    }
-    lassign $lines output errors
-    return [list $status [split $output \n] $errors]
+    check_run settle {*}$args
 }
 
 proc settle_case {name} {
