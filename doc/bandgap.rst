@@ -199,9 +199,13 @@ cross once besides zero at every corner from -40 to 125 °C and in each of
 30 mismatch samples, with V(X) - V(Y) at least 4.83 mV from 5 to 80 % of
 the operating current (3.88 mV in the worst sample). After a supply ramp
 of 1 us VREF settles within 1 % in 12.4 us at worst (ff_hot_low, 125 °C),
-and on a ramp of 1 ms it has settled before VDD is valid. The benches, the
-planted faults and the supply ramp study are described in *Start-up and
-crossing study*.
+and on a ramp of 1 ms it has settled before VDD is valid. These are the two
+ramps of the specification. While VDD rises, VREF sits below its operating
+point in proportion to the supply slope, so on ramps of about 100 to 300 us
+to 1.98 V it settles only as the ramp ends, and its start-up time from VDD
+valid can exceed the specification's 20 us there, a failing case. The
+benches, the planted faults and the supply ramp study are described in
+*Start-up and crossing study*.
 
 Pins
 ----
